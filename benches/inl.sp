@@ -1,0 +1,43 @@
+* held-sample nonlinearity over scaled proof pulses
+
+* INCLUDE
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/integrator_pair.spice
+.include $ROOT/cells/switches.spice
+.include $ROOT/cells/sample_hold.spice
+.include $ROOT/cells/buffer.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/subchannel.spice
+.include $ROOT/benches/sequencer_io.sp
+.include $ROOT/benches/subchannel_harness.sp
+
+* PARAMETERS
+* Three acquisitions with k = 5, each holding two pulses three windows apart,
+* so that each pulse peaks on the other integrator. A peaks at 5, 60 and
+* 100 % of full scale, B at 30, 100 and 5 %.
+.param k2=1 k1=0 k0=1
+.param peak1=0.05 peak2=0.3 peak3=1.0 peak4=0.6 peak5=1.0 peak6=0.05
+
+* liquid-scintillator pulse, assumed constants in ns, peak normalised to 1
+.func shape(x) {(0.82/2.6*(exp(-x/3.6)-exp(-x)) + 0.12/31*(exp(-x/32)-exp(-x)) + 0.06/269*(exp(-x/270)-exp(-x))) / 0.142364}
+.func pulse(t, t0) {shape(max(t - t0, 0) * 1e9)}
+
+* FORCE
+Bdrive drive 0 V = V(full_pulse) * ({peak1} * pulse(time, 413n) + {peak2} * pulse(time, 533n) + {peak3} * pulse(time, 1733n) + {peak4} * pulse(time, 1853n) + {peak5} * pulse(time, 3053n) + {peak6} * pulse(time, 3173n))
+Vtrigger trigger_source 0 pwl(0 0 500n 0 500.3n {vdd} 502n {vdd} 502.3n 0 1820n 0 1820.3n {vdd} 1822n {vdd} 1822.3n 0 3135n 0 3135.3n {vdd} 3137n {vdd} 3137.3n 0)
+
+* ANALYSIS
+.save v(clk) v(sel) v(valid) v(out) v(pmt) v(in) v(xdut.xs.make_a) v(xdut.xs.make_b) v(vcm) v(xdut.sum_a) v(xdut.sum_b)
+.save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
+.save v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
+.tran 1n 4100n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata inl.dat v(clk) v(sel) v(valid) v(out) v(pmt) v(in) v(xdut.xs.make_a) v(xdut.xs.make_b) v(vcm) v(xdut.sum_a) v(xdut.sum_b) v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7) v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
+.endc
+
+.end

@@ -1,0 +1,43 @@
+* proof pulse through the whole sub-channel
+
+* INCLUDE
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/integrator_pair.spice
+.include $ROOT/cells/switches.spice
+.include $ROOT/cells/sample_hold.spice
+.include $ROOT/cells/buffer.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/subchannel.spice
+.include $ROOT/benches/sequencer_io.sp
+.include $ROOT/benches/subchannel_harness.sp
+
+* PARAMETERS
+* Two constant levels, then the proof pulse, each caught by its own trigger
+* with k = 5, so two baseline windows come before the trigger window.
+.param k2=1 k1=0 k0=1
+.param level_low=0.1 level_high=0.7 pulse_peak=0.8
+.param t_level_high=820n t_level_off=2140n t_pulse=3133n
+
+* liquid-scintillator pulse, assumed constants in ns, peak normalised to 1
+.func shape(x) {(0.82/2.6*(exp(-x/3.6)-exp(-x)) + 0.12/31*(exp(-x/32)-exp(-x)) + 0.06/269*(exp(-x/270)-exp(-x))) / 0.142364}
+.func ramp(t, t0) {min(max((t - t0) * 1e9, 0), 1)}
+
+* FORCE
+Bdrive drive 0 V = V(full_constant) * ({level_low} * (1 - ramp(time, {t_level_high})) + {level_high} * (ramp(time, {t_level_high}) - ramp(time, {t_level_off}))) + V(full_pulse) * {pulse_peak} * shape(max(time - {t_pulse}, 0) * 1e9)
+Vtrigger trigger_source 0 pwl(0 0 500n 0 500.3n {vdd} 502n {vdd} 502.3n 0 1820n 0 1820.3n {vdd} 1822n {vdd} 1822.3n 0 3135n 0 3135.3n {vdd} 3137n {vdd} 3137.3n 0)
+
+* ANALYSIS
+.save v(clk) v(sel) v(valid) v(out) v(pmt) v(in) i(Vsupply) v(xdut.xs.make_a) v(xdut.xs.make_b)
+.save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
+.save v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
+.tran 1n 4100n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata proof.dat v(clk) v(sel) v(valid) v(out) v(pmt) v(in) i(Vsupply) v(xdut.xs.make_a) v(xdut.xs.make_b) v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7) v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
+.endc
+
+.end

@@ -1,0 +1,180 @@
+* Wire loads are estimated at 0.15 fF per um of expected route length.
+* Logic uses regular-Vt devices at minimum length; signal switches are
+* transmission gates with an LVT PMOS, whose minimum length is 0.35 um.
+
+* LOGIC
+.subckt switches_inverter in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ balanced edges at ss
+.ends switches_inverter
+
+.subckt switches_driver in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 150 fF of gates in 50 ps
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ balanced edges at ss
+.ends switches_driver
+
+.subckt switches_nand2 a b out vdd vss
+XMN1 out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked, twice the inverter
+XMN2 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP1 out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_mid mid vss 0.2f  $ 1 um
+.ends switches_nand2
+
+.subckt switches_nor2 a b out vdd vss
+XMN1 out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN2 out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked, twice the inverter
+XMP2 out b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_mid mid vss 0.2f  $ 1 um
+.ends switches_nor2
+
+.subckt switches_and2 a b out vdd vss
+XN a b nand vdd vss switches_nand2
+XI nand out vdd vss switches_inverter
+Cw_nand nand vss 0.3f  $ 2 um
+.ends switches_and2
+
+* STEERING GATE
+* Both ends sit at virtual ground. The LVT NMOS gives 30 to 40 Ohm at ss_cold,
+* and its change over the summing-node excursion is mostly a square-law term
+* that the best line takes out.
+.subckt steering_gate a b on off vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ 40 Ohm against 1 kOhm
+XMP a off b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ little drive at 0.55 V, cancels some injection
+.ends steering_gate
+
+* RESET GATE
+* Closes with out up to 1.1 V against the summing node at 0.55 V, so the NMOS
+* conducts from the low side at every corner.
+.subckt reset_gate sum out on off vdd vss
+XMN sum on out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 200 Ohm, 1 ns against 4.15 pF
+XMP sum off out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ helps near 1.1 V
+.ends reset_gate
+
+* READ GATE
+* Long regular-Vt NMOS keeps off-leakage of a held sample under 40 pA at ff_hot.
+.subckt read_gate top rbus on off vdd vss
+XMN top on rbus vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ 4 kOhm against 80 fF of bus
+XMP top off rbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, completes the gate
+.ends read_gate
+
+* READ CHANNEL
+.subckt read_channel top rbus rd vdd vss
+XI1 rd off vdd vss switches_inverter
+XI2 off on vdd vss switches_inverter
+XG top rbus on off vdd vss read_gate
+Cw_off off vss 0.5f  $ 3 um
+Cw_on on vss 0.5f  $ 3 um
+.ends read_channel
+
+* RESET CONTROL
+* The reset closes only once every cell on this integrator shows opened, so a
+* late sampling strobe can never lose its sample through the reset.
+.subckt reset_control dump opened0 opened1 opened2 opened3 on off open vdd vss
+XN1 opened0 opened1 pair01 vdd vss switches_nand2
+XN2 opened2 opened3 pair23 vdd vss switches_nand2
+XR pair01 pair23 all vdd vss switches_nor2
+XN3 dump all request vdd vss switches_nand2
+XI1 request requestb vdd vss switches_inverter
+XD1 requestb off_pre vdd vss switches_inverter
+XD2 off_pre on vdd vss switches_driver
+XD3 on off vdd vss switches_driver
+XI2 on open vdd vss switches_inverter
+Cw_pair01 pair01 vss 0.5f  $ 3 um
+Cw_pair23 pair23 vss 0.5f  $ 3 um
+Cw_all all vss 0.5f  $ 3 um
+Cw_request request vss 0.3f  $ 2 um
+Cw_requestb requestb vss 0.3f  $ 2 um
+Cw_off_pre off_pre vss 0.3f  $ 2 um
+Cw_on on vss 3f  $ 20 um to the reset gate
+Cw_off off vss 3f  $ 20 um to the reset gate
+.ends reset_control
+
+* STEERING CONTROL
+* A set-reset latch flips only after the incoming integrator's reset is open.
+* A's make signal is the latch output after two inverters. B's is the OR of
+* the inverted output after one and after three, so at either handover the
+* incoming side makes one inverter delay before the outgoing side breaks.
+.subckt steering_control sel open_a open_b make_a make_a_b make_b make_b_b vdd vss
+XI1 sel sel_b vdd vss switches_inverter
+XA1 sel open_a set vdd vss switches_and2
+XA2 sel_b open_b clear vdd vss switches_and2
+XL1 clear phase_b phase vdd vss switches_nor2
+XL2 set phase phase_b vdd vss switches_nor2
+
+* delayed copies
+XE1 phase early_b vdd vss switches_inverter
+XE2 early_b early vdd vss switches_inverter
+XE3 early late_b vdd vss switches_inverter
+
+* A on the summing node and B on vdump
+XO1 early early a_off vdd vss switches_nor2
+XO2 a_off make_a vdd vss switches_driver
+XO3 make_a make_a_b vdd vss switches_driver
+
+* B on the summing node and A on vdump
+XO4 early_b late_b b_off vdd vss switches_nor2
+XO5 b_off make_b vdd vss switches_driver
+XO6 make_b make_b_b vdd vss switches_driver
+
+Cw_sel_b sel_b vss 0.3f  $ 2 um
+Cw_set set vss 0.5f  $ 3 um
+Cw_clear clear vss 0.5f  $ 3 um
+Cw_phase phase vss 0.5f  $ 3 um
+Cw_phase_b phase_b vss 0.5f  $ 3 um
+Cw_early_b early_b vss 0.5f  $ 3 um
+Cw_early early vss 0.5f  $ 3 um
+Cw_late_b late_b vss 0.3f  $ 2 um
+Cw_a_off a_off vss 0.5f  $ 3 um
+Cw_b_off b_off vss 0.5f  $ 3 um
+Cw_make_a make_a vss 6f  $ 40 um to two steering gates
+Cw_make_a_b make_a_b vss 6f  $ 40 um to two steering gates
+Cw_make_b make_b vss 6f  $ 40 um to two steering gates
+Cw_make_b_b make_b_b vss 6f  $ 40 um to two steering gates
+.ends steering_control
+
+* SWITCHES
+.subckt switches x_a x_b sum_a sum_b out_a out_b vdump top0 top1 top2 top3 top4 top5 top6 top7 rbus sel dump_a dump_b rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 opened0 opened1 opened2 opened3 opened4 opened5 opened6 opened7 ready_a ready_b vdd vss
+
+* resets
+XRA dump_a opened0 opened2 opened4 opened6 reset_a reset_a_b open_a vdd vss reset_control
+XRB dump_b opened1 opened3 opened5 opened7 reset_b reset_b_b open_b vdd vss reset_control
+XGRA sum_a out_a reset_a reset_a_b vdd vss reset_gate
+XGRB sum_b out_b reset_b reset_b_b vdd vss reset_gate
+
+* steering
+XS sel open_a open_b make_a make_a_b make_b make_b_b vdd vss steering_control
+XGSA x_a sum_a make_a make_a_b vdd vss steering_gate
+XGDB x_b vdump make_a make_a_b vdd vss steering_gate
+XGDA x_a vdump make_b make_b_b vdd vss steering_gate
+XGSB x_b sum_b make_b make_b_b vdd vss steering_gate
+
+* ready after the break
+XY1 make_a_b ready_a_b vdd vss switches_inverter
+XY2 ready_a_b ready_a vdd vss switches_driver
+XY3 make_b_b ready_b_b vdd vss switches_inverter
+XY4 ready_b_b ready_b vdd vss switches_driver
+
+* read multiplexer
+XC0 top0 rbus rd0 vdd vss read_channel
+XC1 top1 rbus rd1 vdd vss read_channel
+XC2 top2 rbus rd2 vdd vss read_channel
+XC3 top3 rbus rd3 vdd vss read_channel
+XC4 top4 rbus rd4 vdd vss read_channel
+XC5 top5 rbus rd5 vdd vss read_channel
+XC6 top6 rbus rd6 vdd vss read_channel
+XC7 top7 rbus rd7 vdd vss read_channel
+
+* wire loads
+Cw_x_a x_a vss 3f  $ 20 um
+Cw_x_b x_b vss 3f  $ 20 um
+Cw_vdump vdump vss 7.5f  $ 50 um to both dump gates
+Cw_ready_a ready_a vss 15f  $ 100 um to four cells
+Cw_ready_b ready_b vss 15f  $ 100 um to four cells
+Cw_ready_a_b ready_a_b vss 0.3f  $ 2 um
+Cw_ready_b_b ready_b_b vss 0.3f  $ 2 um
+Cw_open_a open_a vss 1.5f  $ 10 um
+Cw_open_b open_b vss 1.5f  $ 10 um
+Cw_rbus rbus vss 22f  $ 150 um along eight cells to the buffer
+.ends switches

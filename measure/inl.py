@@ -1,0 +1,58 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.readout import COLUMNS, held_reads
+from measure.waves import MeasureError, print_figures, read_table
+
+SIDES = {0: "a", 1: "b"}
+
+
+def nonlinearity(reads):
+    """Worst distance from the best line, in percent of the span that line gives up to the largest charge."""
+    charges = np.array([read.charge for read in reads])
+    values = np.array([read.value for read in reads])
+    if len(reads) < 3 or np.ptp(charges) <= 0:
+        raise MeasureError("too few distinct charges for a best line")
+    gain, pedestal = np.polyfit(charges, values, 1)
+    if gain <= 0:
+        raise MeasureError(f"the gain is {gain:.3g} V/C, so a sign is wrong")
+    residual = values - (pedestal + gain * charges)
+    return 100 * np.max(np.abs(residual)) / (gain * np.max(charges))
+
+
+def analyse(table, vdd):
+    groups = held_reads(table, vdd)
+    if len(groups) < 3:
+        raise MeasureError(f"the run holds {len(groups)} acquisitions, too few for a best line")
+    every = [read for group in groups for read in group]
+    figures = {f"inl_{name}_pct_fs": nonlinearity([read for read in every if read.cell % 2 == side]) for side, name in SIDES.items()}
+    figures["inl_pct_fs"] = max(figures.values())
+    figures["peak_held_v"] = max(read.value for read in every)
+
+    # summing nodes while integrating
+    excursion = 0.0
+    for name in SIDES.values():
+        integrating = table[f"v(xdut.xs.make_{name})"] > vdd / 2
+        offset = table[f"v(xdut.sum_{name})"][integrating] - table["v(vcm)"][integrating]
+        excursion = max(excursion, float(np.max(np.abs(offset))))
+    figures["sum_excursion_mv"] = 1e3 * excursion
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        wanted = COLUMNS + ["v(vcm)", "v(xdut.sum_a)", "v(xdut.sum_b)"]
+        print_figures(analyse(read_table(folder / "inl.dat", wanted), vdd))
+    except MeasureError as error:
+        print(f"inl: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

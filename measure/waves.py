@@ -1,0 +1,72 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, wanted):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path} has no header row starting with time")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} holds a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path} has rows of another width than its header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    table = dict(zip(names, data.T))
+    if np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path} has time that does not rise")
+    missing = [name for name in wanted if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
+    return table
+
+
+def crossings(time, value, level, direction):
+    """Times where value crosses level, rising (+1), falling (-1) or either (0)."""
+    above = value > level
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        found = found[above[found + 1]]
+    elif direction < 0:
+        found = found[~above[found + 1]]
+    share = (level - value[found]) / (value[found + 1] - value[found])
+    return time[found] + share * (time[found + 1] - time[found])
+
+
+def value_at(time, value, when):
+    if np.any(np.asarray(when) < time[0]) or np.any(np.asarray(when) > time[-1]):
+        raise MeasureError("a sampling instant lies outside the run")
+    return np.interp(when, time, value)
+
+
+def integral(time, value, start, end):
+    """Trapezoidal integral of value from start to end, with both ends interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the span {start:.4g} s to {end:.4g} s lies outside the run")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.trapezoid(samples, points))
+
+
+def print_figures(figures):
+    for name, number in figures.items():
+        if not math.isfinite(number):
+            raise MeasureError(f"{name} is not a finite number")
+        print(f"{name} = {number:.6g}")

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+from measure import inl
+from tests.subchannel_waves import VDD, Subchannel
+
+STOPS = [20, 50, 80]
+
+
+def pulses(peaks):
+    starts = [10.025e-9 + (stop - 4 - number % 2) * 40e-9 + 3e-9 for number, stop in enumerate(STOPS)]
+
+    def current(time):
+        total = np.zeros_like(time)
+        for start, peak in zip(starts, peaks):
+            x = np.maximum(time - start, 0) * 1e9
+            total += peak * (0.82 / 2.6 * (np.exp(-x / 3.6) - np.exp(-x)) + 0.12 / 31 * (np.exp(-x / 32) - np.exp(-x))) / 0.142364
+        return total
+
+    return current
+
+
+def bend(run, side, curve):
+    """Replace one integrator's samples by pedestal + gain * charge * (1 + curve * charge / largest)."""
+    largest = max(run.window_charge(tracked) for stop, slot, cell, tracked, value in run.reads if cell % 2 == side)
+    for stop, slot, cell, tracked, value in run.reads:
+        if cell % 2 == side:
+            charge = run.window_charge(tracked)
+            run.set_read(stop, slot, run.pedestal[side] + run.gain[side] * charge * (1 + curve * charge / largest))
+
+
+def with_summing_nodes(run):
+    run.table["v(vcm)"] = np.full_like(run.time, 0.55)
+    run.table["v(xdut.sum_a)"] = np.full_like(run.time, 0.55)
+    run.table["v(xdut.sum_b)"] = np.full_like(run.time, 0.55)
+    return run
+
+
+def test_straight_channel_has_no_nonlinearity():
+    run = with_summing_nodes(Subchannel(STOPS, pulses([100e-6, 300e-6, 500e-6])))
+    figures = inl.analyse(run.table, VDD)
+    assert figures["inl_pct_fs"] < 1e-4
+
+
+def test_square_law_gives_an_eighth_of_its_bend():
+    run = with_summing_nodes(Subchannel(STOPS, pulses([100e-6, 300e-6, 500e-6])))
+    bend(run, 1, 0.04)
+    figures = inl.analyse(run.table, VDD)
+    assert figures["inl_a_pct_fs"] < 1e-4
+    assert 0.3 < figures["inl_b_pct_fs"] < 1.0
+    assert figures["inl_pct_fs"] == figures["inl_b_pct_fs"]
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_worst_side_is_taken_in_either_order(worse):
+    run = with_summing_nodes(Subchannel(STOPS, pulses([100e-6, 300e-6, 500e-6])))
+    bend(run, worse, 0.1)
+    bend(run, 1 - worse, 0.01)
+    figures = inl.analyse(run.table, VDD)
+    names = {0: "inl_a_pct_fs", 1: "inl_b_pct_fs"}
+    assert figures[names[worse]] > 2 * figures[names[1 - worse]]
+    assert figures["inl_pct_fs"] == figures[names[worse]]
+
+
+def test_summing_node_excursion_counts_only_while_integrating():
+    run = with_summing_nodes(Subchannel(STOPS, pulses([100e-6, 300e-6, 500e-6])))
+    integrating = run.table["v(xdut.xs.make_a)"] > VDD / 2
+    run.table["v(xdut.sum_a)"][integrating] = 0.55 - 0.03
+    run.table["v(xdut.sum_b)"][run.table["v(xdut.xs.make_b)"] < VDD / 2] = 0.55 + 0.2
+    figures = inl.analyse(run.table, VDD)
+    assert figures["sum_excursion_mv"] == pytest.approx(30, abs=1e-6)

@@ -1,0 +1,111 @@
+import numpy as np
+import pytest
+
+from measure import proof
+from measure.readout import COLUMNS
+from measure.waves import MeasureError, read_table
+from tests.subchannel_waves import CELLS, VDD, Subchannel, constant_then_pulse
+
+STOPS = [20, 50, 80]
+
+
+def ideal():
+    return Subchannel(STOPS, constant_then_pulse(STOPS))
+
+
+def scale_pulse(run, factor):
+    """Scale the pulse acquisition's samples about their pedestals."""
+    for stop, slot, cell, tracked, value in run.reads:
+        if stop == STOPS[2]:
+            side = cell % 2
+            run.set_read(stop, slot, run.pedestal[side] + factor * (value - run.pedestal[side]))
+
+
+def test_ideal_channel_sums_to_the_source_charge():
+    figures = proof.analyse(ideal().table, VDD)
+    assert abs(figures["sum_error_signed_pct"]) < 0.01
+    assert figures["gain_a_v_per_pc"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["gain_b_v_per_pc"] == pytest.approx(0.051, rel=1e-3)
+    assert figures["pedestal_b_v"] == pytest.approx(0.72, abs=1e-4)
+    assert figures["idd_ma"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_one_percent_high_reads_as_plus_one():
+    run = ideal()
+    scale_pulse(run, 1.01)
+    figures = proof.analyse(run.table, VDD)
+    assert figures["sum_error_signed_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["sum_error_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_two_percent_low_reads_as_minus_two():
+    run = ideal()
+    scale_pulse(run, 0.98)
+    figures = proof.analyse(run.table, VDD)
+    assert figures["sum_error_signed_pct"] == pytest.approx(-2.0, abs=0.01)
+    assert figures["sum_error_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_samples_are_taken_late_in_valid():
+    run = ideal()
+    figures = proof.analyse(run.table, VDD)
+    pulse = [value for stop, slot, cell, tracked, value in run.reads if stop == STOPS[2]]
+    assert [figures[f"held_{number}"] for number in range(CELLS)] == pytest.approx(pulse, abs=1e-9)
+
+
+def test_reference_is_the_held_span_only():
+    run = ideal()
+    figures = proof.analyse(run.table, VDD)
+    held = [tracked for stop, slot, cell, tracked, value in run.reads if stop == STOPS[2]]
+    expected = sum(run.window_charge(period) for period in held)
+    assert figures["charge_reference_pc"] == pytest.approx(expected * 1e12, rel=1e-4)
+
+
+def test_sel_toggling_twice_in_a_period_gives_no_value():
+    run = ideal()
+    time = run.table["time"]
+    glitch = (time > run.edges[30] + 5e-9) & (time < run.edges[30] + 6e-9)
+    run.table["v(sel)"][glitch] = VDD - run.table["v(sel)"][glitch]
+    with pytest.raises(MeasureError, match="sel toggles 3 times"):
+        proof.analyse(run.table, VDD)
+
+
+def test_two_read_strobes_at_once_fail():
+    run = ideal()
+    run.table["v(rd3)"] = np.maximum(run.table["v(rd3)"], run.table["v(rd4)"])
+    with pytest.raises(MeasureError, match="read strobes"):
+        proof.analyse(run.table, VDD)
+
+
+def test_missing_acquisition_fails():
+    run = Subchannel(STOPS[:2], constant_then_pulse(STOPS + [110]))
+    with pytest.raises(MeasureError, match="2 acquisitions"):
+        proof.analyse(run.table, VDD)
+
+
+def write(table, path, garble=None):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows[:400]) + "\n"
+    if garble:
+        text = text.replace(*garble, 1)
+    path.write_text(text)
+
+
+def test_missing_column_fails(tmp_path):
+    table = dict(ideal().table)
+    del table["v(valid)"]
+    write(table, tmp_path / "proof.dat")
+    with pytest.raises(MeasureError, match="lacks the columns v\\(valid\\)"):
+        read_table(tmp_path / "proof.dat", COLUMNS)
+
+
+def test_garbled_file_fails(tmp_path):
+    write(ideal().table, tmp_path / "proof.dat", garble=("e-", "e-x", ))
+    with pytest.raises(MeasureError, match="not numbers"):
+        read_table(tmp_path / "proof.dat", COLUMNS)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        read_table(tmp_path / "proof.dat", COLUMNS)
