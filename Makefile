@@ -13,6 +13,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 rtl: build/rtl/sequencer.vvp
 
+build/rtl/sequencer_tb.vvp: tests/rtl/sequencer_tb.sv rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ tests/rtl/sequencer_tb.sv rtl/sequencer.sv
+
+rtl-test: build/rtl/sequencer_tb.vvp
+	vvp -n build/rtl/sequencer_tb.vvp
+
 # TESTS
 test: rtl-test
 	$(PYTHON) -m pytest -q tests

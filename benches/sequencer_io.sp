@@ -15,7 +15,7 @@ Asequencer [clk_d rst_n_d trig_d k2_d k1_d k0_d] [sel_d dump_a_d dump_b_d smp7_d
 
 * OUTPUT BRIDGES
 Aoutputs [sel_d dump_a_d dump_b_d smp0_d smp1_d smp2_d smp3_d smp4_d smp5_d smp6_d smp7_d rd0_d rd1_d rd2_d rd3_d rd4_d rd5_d rd6_d rd7_d rdrst_d valid_d busy_d] [sel_b dump_a_b dump_b_b smp0_b smp1_b smp2_b smp3_b smp4_b smp5_b smp6_b smp7_b rd0_b rd1_b rd2_b rd3_b rd4_b rd5_b rd6_b rd7_b rdrst_b valid_b busy_b] sequencer_output
-.model sequencer_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n input_load=1e-15
+.model sequencer_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n
 
 * OUTPUT BUFFERS
 * The integrator controls drive the steering gates of both integrators, so

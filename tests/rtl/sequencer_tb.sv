@@ -133,13 +133,21 @@ module sequencer_tb;
         #(width) trig = 1'b0;
     endtask
 
-    task automatic reset_and_release();
+    task automatic check_reset();
+        check(sel == 0 && dump_a && dump_b && smp == 0 && rd == 0 && !rdrst && !valid && !busy,
+              "outputs in reset");
+    endtask
+
+    // The reset is checked 1 ns after it falls mid-run, and at the first reset
+    // only after clock edges, because a two-state simulator starts its flops
+    // at zero and sees no reset edge there.
+    task automatic reset_and_release(input bit running);
         in_reset = 1;
         #(PERIOD / 3) rst_n = 1'b0;
-        #1 check(sel == 0 && dump_a && dump_b && smp == 0 && rd == 0 && !rdrst && !valid && !busy,
-                 "outputs in reset");
+        if (running) #1 check_reset();
         repeat (3) @(posedge clk);
-        #(PERIOD / 3) rst_n = 1'b1;
+        #(PERIOD / 3) check_reset();
+        rst_n = 1'b1;
         first_toggle = NONE;
         stop = NONE;
         @(posedge sel) first_toggle = period;
@@ -196,7 +204,7 @@ module sequencer_tb;
         int ready;
 
         #0.5 rst_n = 1'b0;
-        reset_and_release();
+        reset_and_release(1'b0);
         ready = first_toggle + 8;
         wait_period(ready - 1);
         pulse(PERIOD / 2, 2.0);
@@ -212,7 +220,7 @@ module sequencer_tb;
         read_count = 0;
         pulse(5.0, 2.0);
         wait_period(ready + 8);
-        reset_and_release();
+        reset_and_release(1'b1);
         check(read_count < 8, "the read-out ran through a reset");
         ready = first_toggle + 8;
         wait_period(ready - 1);
