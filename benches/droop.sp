@@ -6,9 +6,6 @@ droop of held samples over 10 us, read mux idle and rbus precharged
 .include $ROOT/cells/switches.spice
 .include $ROOT/cells/buffer.spice
 
-* OPTIONS
-.options savecurrents=0
-
 * PARAMETERS
 * Tracking levels sit 4 mV above vsh plus the held level, which covers the
 * injection pedestal, so no held sample starts below vss.
@@ -100,16 +97,16 @@ Cload out vss 2p
 .save v(top0) v(top1) v(top2) v(top3) v(top4) v(top5)
 .save v(opened0) v(opened1) v(opened2) v(opened3) v(opened4) v(opened5) v(rbus)
 
-.tran 50p {t_start+t_span+10n}
+.tran 0.1n {t_start+t_span+10n} 0 5n
 
 * Each opening time is taken before the first reading, and droop_mv uses them,
 * so a cell that has not opened by then leaves the run without a figure.
-.meas tran opened_ns0 when v(opened0)={vdd/2} rise=1 to={t_start}
-.meas tran opened_ns1 when v(opened1)={vdd/2} rise=1 to={t_start}
-.meas tran opened_ns2 when v(opened2)={vdd/2} rise=1 to={t_start}
-.meas tran opened_ns3 when v(opened3)={vdd/2} rise=1 to={t_start}
-.meas tran opened_ns4 when v(opened4)={vdd/2} rise=1 to={t_start}
-.meas tran opened_ns5 when v(opened5)={vdd/2} rise=1 to={t_start}
+.meas tran opened_at0 when v(opened0)={vdd/2} rise=1 to={t_start}
+.meas tran opened_at1 when v(opened1)={vdd/2} rise=1 to={t_start}
+.meas tran opened_at2 when v(opened2)={vdd/2} rise=1 to={t_start}
+.meas tran opened_at3 when v(opened3)={vdd/2} rise=1 to={t_start}
+.meas tran opened_at4 when v(opened4)={vdd/2} rise=1 to={t_start}
+.meas tran opened_at5 when v(opened5)={vdd/2} rise=1 to={t_start}
 
 * held levels at the first reading
 .meas tran held_v0 find v(top0) at={t_start}
@@ -126,12 +123,12 @@ Cload out vss 2p
 .meas tran end_v3 find v(top3) at={t_start+t_span}
 .meas tran end_v4 find v(top4) at={t_start+t_span}
 .meas tran end_v5 find v(top5) at={t_start+t_span}
-.meas tran droop_mv0 param='1000*(end_v0-held_v0)+0*opened_ns0'
-.meas tran droop_mv1 param='1000*(end_v1-held_v1)+0*opened_ns1'
-.meas tran droop_mv2 param='1000*(end_v2-held_v2)+0*opened_ns2'
-.meas tran droop_mv3 param='1000*(end_v3-held_v3)+0*opened_ns3'
-.meas tran droop_mv4 param='1000*(end_v4-held_v4)+0*opened_ns4'
-.meas tran droop_mv5 param='1000*(end_v5-held_v5)+0*opened_ns5'
+.meas tran droop_mv0 param='1000*(end_v0-held_v0)+0*opened_at0'
+.meas tran droop_mv1 param='1000*(end_v1-held_v1)+0*opened_at1'
+.meas tran droop_mv2 param='1000*(end_v2-held_v2)+0*opened_at2'
+.meas tran droop_mv3 param='1000*(end_v3-held_v3)+0*opened_at3'
+.meas tran droop_mv4 param='1000*(end_v4-held_v4)+0*opened_at4'
+.meas tran droop_mv5 param='1000*(end_v5-held_v5)+0*opened_at5'
 .meas tran droop_mv param='max(max(max(abs(droop_mv0),abs(droop_mv1)),max(abs(droop_mv2),abs(droop_mv3))),max(abs(droop_mv4),abs(droop_mv5)))'
 
 .end

@@ -9,9 +9,21 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 .ends switches_inverter
 
 .subckt switches_driver in out vdd vss
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 150 fF of gates in 50 ps
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 40 fF of gates in 50 ps
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  $ balanced edges at ss
 .ends switches_driver
+
+* Sharp steering edges matter, because the LVT NMOS at 0.55 V conducts only
+* above 1.1 V of gate at ss_cold, so slow edges eat the overlap.
+.subckt switches_predriver in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a third of the driver
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58  $ balanced edges at ss
+.ends switches_predriver
+
+.subckt switches_steering_driver in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 200 fF of steering gates in 60 ps at ss
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ balanced edges at ss
+.ends switches_steering_driver
 
 .subckt switches_nand2 a b out vdd vss
 XMN1 out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked, twice the inverter
@@ -93,9 +105,12 @@ Cw_off off vss 3f  $ 20 um to the reset gate
 
 * STEERING CONTROL
 * A set-reset latch flips only after the incoming integrator's reset is open.
-* A's make signal is the latch output after two inverters. B's is the OR of
-* the inverted output after one and after three, so at either handover the
-* incoming side makes one inverter delay before the outgoing side breaks.
+* Its two outputs drive identical chains, so both integrators see the same
+* window. Each make signal is the OR of its latch output after two inverters
+* and after six, so it rises early and falls late. The latch output that
+* falls leads the one that rises by one gate, so the overlap is about three
+* inverter delays at either handover, enough for both NMOS gates to be above
+* threshold together at ss_cold.
 .subckt steering_control sel open_a open_b make_a make_a_b make_b make_b_b vdd vss
 XI1 sel sel_b vdd vss switches_inverter
 XA1 sel open_a set vdd vss switches_and2
@@ -103,31 +118,55 @@ XA2 sel_b open_b clear vdd vss switches_and2
 XL1 clear phase_b phase vdd vss switches_nor2
 XL2 set phase phase_b vdd vss switches_nor2
 
-* delayed copies
-XE1 phase early_b vdd vss switches_inverter
-XE2 early_b early vdd vss switches_inverter
-XE3 early late_b vdd vss switches_inverter
-
 * A on the summing node and B on vdump
-XO1 early early a_off vdd vss switches_nor2
-XO2 a_off make_a vdd vss switches_driver
-XO3 make_a make_a_b vdd vss switches_driver
+XE1 phase a_first vdd vss switches_inverter
+XE2 a_first a_early vdd vss switches_inverter
+XE3 a_early a_third vdd vss switches_inverter
+XE4 a_third a_fourth vdd vss switches_inverter
+XE5 a_fourth a_fifth vdd vss switches_inverter
+XE6 a_fifth a_late vdd vss switches_inverter
+XO1 a_early a_late a_off vdd vss switches_nor2
+XO2 a_off a_on vdd vss switches_predriver
+XO3 a_on a_off_strong vdd vss switches_driver
+XO4 a_off_strong make_a vdd vss switches_steering_driver
+XO5 make_a make_a_b vdd vss switches_steering_driver
 
 * B on the summing node and A on vdump
-XO4 early_b late_b b_off vdd vss switches_nor2
-XO5 b_off make_b vdd vss switches_driver
-XO6 make_b make_b_b vdd vss switches_driver
+XE7 phase_b b_first vdd vss switches_inverter
+XE8 b_first b_early vdd vss switches_inverter
+XE9 b_early b_third vdd vss switches_inverter
+XE10 b_third b_fourth vdd vss switches_inverter
+XE11 b_fourth b_fifth vdd vss switches_inverter
+XE12 b_fifth b_late vdd vss switches_inverter
+XO6 b_early b_late b_off vdd vss switches_nor2
+XO7 b_off b_on vdd vss switches_predriver
+XO8 b_on b_off_strong vdd vss switches_driver
+XO9 b_off_strong make_b vdd vss switches_steering_driver
+XO10 make_b make_b_b vdd vss switches_steering_driver
 
 Cw_sel_b sel_b vss 0.3f  $ 2 um
 Cw_set set vss 0.5f  $ 3 um
 Cw_clear clear vss 0.5f  $ 3 um
 Cw_phase phase vss 0.5f  $ 3 um
 Cw_phase_b phase_b vss 0.5f  $ 3 um
-Cw_early_b early_b vss 0.5f  $ 3 um
-Cw_early early vss 0.5f  $ 3 um
-Cw_late_b late_b vss 0.3f  $ 2 um
+Cw_a_first a_first vss 0.3f  $ 2 um
+Cw_a_early a_early vss 0.5f  $ 3 um
+Cw_a_third a_third vss 0.3f  $ 2 um
+Cw_a_fourth a_fourth vss 0.3f  $ 2 um
+Cw_a_fifth a_fifth vss 0.3f  $ 2 um
+Cw_a_late a_late vss 0.3f  $ 2 um
+Cw_b_first b_first vss 0.3f  $ 2 um
+Cw_b_early b_early vss 0.5f  $ 3 um
+Cw_b_third b_third vss 0.3f  $ 2 um
+Cw_b_fourth b_fourth vss 0.3f  $ 2 um
+Cw_b_fifth b_fifth vss 0.3f  $ 2 um
+Cw_b_late b_late vss 0.3f  $ 2 um
 Cw_a_off a_off vss 0.5f  $ 3 um
 Cw_b_off b_off vss 0.5f  $ 3 um
+Cw_a_on a_on vss 0.5f  $ 3 um
+Cw_b_on b_on vss 0.5f  $ 3 um
+Cw_a_off_strong a_off_strong vss 0.5f  $ 3 um
+Cw_b_off_strong b_off_strong vss 0.5f  $ 3 um
 Cw_make_a make_a vss 6f  $ 40 um to two steering gates
 Cw_make_a_b make_a_b vss 6f  $ 40 um to two steering gates
 Cw_make_b make_b vss 6f  $ 40 um to two steering gates

@@ -137,6 +137,11 @@ def test_measures_are_read():
     assert held_from(["No. of Data Rows : 217\n", *GOOD]) == Held(0.63, 0.87, 0.64, 0.88)
 
 
+def test_operating_point_by_source_stepping_is_accepted():
+    lines = ["Warning: Dynamic gmin stepping failed\n", "Warning: True gmin stepping failed\n", *GOOD]
+    assert held_from(lines) == Held(0.63, 0.87, 0.64, 0.88)
+
+
 @pytest.mark.parametrize("lines", [
     GOOD[:3],
     [*GOOD[:3], "held_b_high         =   failed\n"],
@@ -145,7 +150,8 @@ def test_measures_are_read():
     [*GOOD, GOOD[0]],
     [*GOOD, "Error: measure  held_b_high  find(AT) : out of interval\n"],
     [*GOOD, "run simulation(s) aborted\n"],
-], ids=["missing", "failed", "garbled", "nan", "twice", "error", "aborted"])
+    [*GOOD, "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n"],
+], ids=["missing", "failed", "garbled", "nan", "twice", "error", "aborted", "timestep"])
 def test_bad_measures_fail(lines):
     with pytest.raises(TrimError):
         held_from(lines)

@@ -9,11 +9,10 @@ from trim.procedure import Held, TrimError
 MEASURES = ("held_a_low", "held_a_high", "held_b_low", "held_b_high")
 TRIM_BITS = 5
 
-# A hung ngspice is stopped after this long for one command. It is far above
-# a run of the integrator pair and below the bench's own limit.
-COMMAND_LIMIT_S = 1200
-
-FAILURES = ("simulation(s) aborted", "timestep too small", "failed")
+# An operating point that needs source stepping after gmin stepping failed
+# still converges, so only these words and a line opening with "error" void
+# a run. A hung ngspice is ended by the bench's own time limit.
+FAILURES = ("simulation(s) aborted", "timestep too small", "iteration limit", "failed!", "= failed")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?")
 SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
             ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
@@ -157,10 +156,7 @@ class Session:
             raise TrimError("ngspice stopped taking commands") from None
         block = []
         while True:
-            try:
-                line = self.lines.get(timeout=COMMAND_LIMIT_S)
-            except queue.Empty:
-                raise TrimError(f"ngspice gave no answer within {COMMAND_LIMIT_S} s") from None
+            line = self.lines.get()
             if line is None:
                 raise TrimError("ngspice ended in the middle of the search")
             if line.strip() == marker:
@@ -186,12 +182,8 @@ class Session:
             self.process.stdin.close()
         except OSError:
             pass
-        try:
-            self.process.wait(timeout=COMMAND_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            self.process.kill()
-            self.process.wait()
-        self.reader.join(timeout=COMMAND_LIMIT_S)
+        self.process.wait()
+        self.reader.join()
         self.log.close()
 
     def __enter__(self):
