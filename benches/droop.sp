@@ -93,12 +93,14 @@ XSW vdump vdump vdump vdump out_a out_b vdump top0 top1 top2 top3 top4 top5 vss 
 XBUF rbus rdrst out ibias vdd vss buffer
 Cload out vss 2p
 
-* MEASURE
+* SIMULATION
 .save v(top0) v(top1) v(top2) v(top3) v(top4) v(top5)
 .save v(opened0) v(opened1) v(opened2) v(opened3) v(opened4) v(opened5) v(rbus)
 
+* The step is held to 5 ns, so the 10 us hold takes about 2000 points.
 .tran 0.1n {t_start+t_span+10n} 0 5n
 
+* MEASURE
 * Each opening time is taken before the first reading, and droop_mv uses them,
 * so a cell that has not opened by then leaves the run without a figure.
 .meas tran opened_at0 when v(opened0)={vdd/2} rise=1 to={t_start}

@@ -21,10 +21,10 @@
 
 * liquid-scintillator pulse, assumed constants in ns, peak normalised to 1
 .func shape(x) {(0.82/2.6*(exp(-x/3.6)-exp(-x)) + 0.12/31*(exp(-x/32)-exp(-x)) + 0.06/269*(exp(-x/270)-exp(-x))) / 0.142364}
-.func pulse(t, t0) {shape(max(t - t0, 0) * 1e9)}
+.func arrival(t, t0) {shape(max(t - t0, 0) * 1e9)}
 
 * FORCE
-Bdrive drive 0 V = V(full_pulse) * ({peak1} * pulse(time, 413n) + {peak2} * pulse(time, 533n) + {peak3} * pulse(time, 1733n) + {peak4} * pulse(time, 1853n) + {peak5} * pulse(time, 3053n) + {peak6} * pulse(time, 3173n))
+Bdrive drive 0 V = V(full_pulse) * ({peak1} * arrival(time, 413n) + {peak2} * arrival(time, 533n) + {peak3} * arrival(time, 1733n) + {peak4} * arrival(time, 1853n) + {peak5} * arrival(time, 3053n) + {peak6} * arrival(time, 3173n))
 Vtrigger trigger_source 0 pwl(0 0 500n 0 500.3n {vdd} 502n {vdd} 502.3n 0 1820n 0 1820.3n {vdd} 1822n {vdd} 1822.3n 0 3135n 0 3135.3n {vdd} 3137n {vdd} 3137.3n 0)
 
 * ANALYSIS

@@ -2,11 +2,11 @@
 
 * FOLLOWER
 * The n-well sits on out, so the source-gate voltage has no body term. The
-* length keeps the drain conductance flat down to out near 0.45 V at ff_hot.
-XMF vss rbus out out sky130_fd_pr__pfet_01v8_lvt w=120 l=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 0.8 V source-gate at ss_cold, 20 fF on rbus
+* length keeps the drain conductance flat with out down to 0.56 V at ff_hot.
+XMF vss rbus out out sky130_fd_pr__pfet_01v8_lvt w=120 l=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 0.81 V source-gate at ss_cold, 21 to 28 fF on rbus
 
 * CURRENT SOURCE
-* Wide for saturation at 0.3 V with rbus at 0.56 V and vdd at 1.62 V.
+* Wide, so it stays saturated with 0.27 V across it at ss_cold and rbus at 0.56 V.
 XMD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58  $ 20 uA reference
 XMS out ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 ad=139.2 as=139.2 pd=960.58 ps=960.58  $ 0.3 mA at tt
 

@@ -1,9 +1,8 @@
 * Wire loads are estimated at 0.15 fF per um of expected route length.
-* Logic uses regular-Vt devices at minimum length.
+* Logic uses regular-Vt devices, at minimum length except where a long device
+* slows the edge that spaces two switching steps.
 
 * LOGIC
-* Sizes are set per instance. Long devices make the slow edges that space
-* the switching steps.
 .subckt sample_hold_inverter in out vdd vss width_n=0.42 length_n=0.15 width_p=1 length_p=0.15
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w={width_n} l={length_n} ad={0.29*width_n} as={0.29*width_n} pd={2*(width_n+0.29)} ps={2*(width_n+0.29)}
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={width_p} l={length_p} ad={0.29*width_p} as={0.29*width_p} pd={2*(width_p+0.29)} ps={2*(width_p+0.29)}
@@ -72,7 +71,7 @@ XCH top bottom sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2  $ 1 pF, droop and kT/C
 
 * SAMPLING SWITCH
 * Its gate swings up to hold plus vdd. Long channel for off-leakage of the held top plate.
-XMS hold gate top vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 650 Ohm at ss_cold, 20 pA off at ff_hot
+XMS hold gate top vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 420 to 470 Ohm at ss_cold, 13 pA net droop current at ff_hot
 
 * BOOTSTRAP
 * XCB charges to vdd while the cell holds and sits between hold and the gate
