@@ -13,9 +13,11 @@
 .include $ROOT/benches/subchannel_harness.sp
 
 * PARAMETERS
-* Zero, 10 % and 100 % of full scale, each held for thirteen periods. Each
-* measure spans ten whole periods from mid-window, so that one branch or the
-* other is steered to vdump at every instant.
+* Zero, 10 % and 100 % of full scale, each held for thirteen periods. At any
+* instant one input branch is steered to vdump, so between handovers vdump
+* carries one branch's steady current. Each level measures the charge into
+* vdump over ten whole periods and the steady currents of vdump and the
+* source in the middle of one window of each integrator.
 .param k2=1 k1=0 k0=1
 .param level_low=0.1 level_high=1.0
 .func ramp(t, t0) {min(max((t - t0) * 1e9, 0), 1)}
@@ -27,11 +29,26 @@ Vtrigger trigger_source 0 0
 * ANALYSIS
 .save i(Vvdump) i(Vpmt)
 .tran 1n 1700n
+
+* zero input
 .meas tran q_dump_zero integ i(Vvdump) from=230n to=630n
-.meas tran q_source_zero integ i(Vpmt) from=230n to=630n
+.meas tran i_dump_zero_first avg i(Vvdump) from=260n to=280n
+.meas tran i_dump_zero_second avg i(Vvdump) from=300n to=320n
+.meas tran i_source_zero_first avg i(Vpmt) from=260n to=280n
+.meas tran i_source_zero_second avg i(Vpmt) from=300n to=320n
+
+* low level
 .meas tran q_dump_low integ i(Vvdump) from=750n to=1150n
-.meas tran q_source_low integ i(Vpmt) from=750n to=1150n
+.meas tran i_dump_low_first avg i(Vvdump) from=780n to=800n
+.meas tran i_dump_low_second avg i(Vvdump) from=820n to=840n
+.meas tran i_source_low_first avg i(Vpmt) from=780n to=800n
+.meas tran i_source_low_second avg i(Vpmt) from=820n to=840n
+
+* high level
 .meas tran q_dump_high integ i(Vvdump) from=1270n to=1670n
-.meas tran q_source_high integ i(Vpmt) from=1270n to=1670n
+.meas tran i_dump_high_first avg i(Vvdump) from=1300n to=1320n
+.meas tran i_dump_high_second avg i(Vvdump) from=1340n to=1360n
+.meas tran i_source_high_first avg i(Vpmt) from=1300n to=1320n
+.meas tran i_source_high_second avg i(Vpmt) from=1340n to=1360n
 
 .end

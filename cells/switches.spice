@@ -58,10 +58,12 @@ XMP a off b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps
 
 * RESET GATE
 * Closes with out up to 1.1 V against the summing node at 0.55 V, so the NMOS
-* conducts from the low side at every corner.
+* conducts from the low side at every corner. It must leave well under
+* 0.01 % of the last window after about 16 ns at ss_cold, or each window
+* carries a share of the one before.
 .subckt reset_gate sum out on off vdd vss
-XMN sum on out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 200 Ohm, 1 ns against 4.15 pF
-XMP sum off out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ helps near 1.1 V
+XMN sum on out vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 120 Ohm at ss_cold, 0.5 ns against 4.15 pF
+XMP sum off out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ helps near 1.1 V
 .ends reset_gate
 
 * READ GATE

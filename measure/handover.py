@@ -5,40 +5,55 @@ from pathlib import Path
 
 from measure.waves import MeasureError, print_figures
 
+PERIOD = 40e-9
 LEVELS = ("zero", "low", "high")
-NAMES = [f"q_{kind}_{level}" for level in LEVELS for kind in ("dump", "source")]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_measures(text, names):
-    """The values ngspice's measures printed, each exactly once and as a number."""
-    found = {}
-    for name in names:
-        lines = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
-        if len(lines) != 1:
-            raise MeasureError(f"{name} is printed {len(lines)} times")
-        try:
-            found[name] = float(lines[0])
-        except ValueError:
-            raise MeasureError(f"{name} reads '{lines[0]}', not a number") from None
-    return found
+def read_measure(text, name):
+    """One measure's value, and its span where it has one, printed exactly once."""
+    lines = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)(.*)$", text)
+    if len(lines) != 1:
+        raise MeasureError(f"{name} is printed {len(lines)} times")
+    value, rest = lines[0]
+    if not re.fullmatch(NUMBER, value):
+        raise MeasureError(f"{name} reads '{value}', not a number")
+    span = re.search(rf"from=\s*({NUMBER})\s+to=\s*({NUMBER})", rest)
+    return float(value), (float(span[1]), float(span[2])) if span else None
 
 
-def handover_error(measures, level):
-    """Charge lost to vdump at each handover, in percent of one integrator's charge in a period.
+def level(text, name):
+    """Charge diverted into vdump over the span, beyond one branch's steady current, and one window's charge.
 
-    At every instant one input branch is steered to vdump, so over whole periods
-    vdump ideally delivers half the source charge; the excess is diverted charge.
-    The zero-input run takes out offset and injection, which are pedestals."""
-    dump = -(measures[f"q_dump_{level}"] - measures["q_dump_zero"])
-    source = -(measures[f"q_source_{level}"] - measures["q_source_zero"])
-    if source <= 0:
-        raise MeasureError(f"the {level} level drew no charge from the source")
-    return 200 * (dump - source / 2) / source
+    ngspice gives a current out of a source into the circuit as negative."""
+    dump, span = read_measure(text, f"q_dump_{name}")
+    if span is None or span[1] <= span[0]:
+        raise MeasureError(f"q_dump_{name} has no span")
+    steady = [-read_measure(text, f"i_{kind}_{name}_{half}")[0] for kind in ("dump", "source") for half in ("first", "second")]
+    dump_current = (steady[0] + steady[1]) / 2
+    source_current = (steady[2] + steady[3]) / 2
+    excess = -dump - dump_current * (span[1] - span[0])
+    handovers = round((span[1] - span[0]) / PERIOD)
+    window = (source_current - dump_current) * PERIOD
+    return excess, handovers, window
+
+
+def handover_error(text, name):
+    """Charge diverted at each handover, in percent of one integrator's charge in a period.
+
+    The zero-input run takes out injection and offset, which are pedestals."""
+    excess, handovers, window = level(text, name)
+    excess_zero, handovers_zero, window_zero = level(text, "zero")
+    if handovers != handovers_zero or handovers < 1:
+        raise MeasureError(f"the {name} and zero spans hold {handovers} and {handovers_zero} handovers")
+    signal = window - window_zero
+    if signal <= 0:
+        raise MeasureError(f"the {name} level drew no charge from the source")
+    return 100 * (excess - excess_zero) / handovers / signal
 
 
 def analyse(text):
-    measures = read_measures(text, NAMES)
-    low, high = handover_error(measures, "low"), handover_error(measures, "high")
+    low, high = handover_error(text, "low"), handover_error(text, "high")
     return {"error_low_pct": low, "error_high_pct": high, "error_pct": max(abs(low), abs(high))}
 
 

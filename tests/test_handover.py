@@ -3,51 +3,70 @@ import pytest
 from measure import handover
 from measure.waves import MeasureError
 
-
-def log(dump_low, dump_high, source_low=-8e-12, source_high=-80e-12, zero=(-1e-13, -2e-13)):
-    """An ngspice log as the handover deck prints it; currents into the sources are negative."""
-    values = {"q_dump_zero": zero[0], "q_source_zero": zero[1],
-              "q_dump_low": dump_low + zero[0], "q_source_low": source_low + zero[1],
-              "q_dump_high": dump_high + zero[0], "q_source_high": source_high + zero[1]}
-    return "\n".join(f"{name}             =  {value:.6e} from=  2.30e-07 to=  6.30e-07" for name, value in values.items())
+SPAN = 400e-9
 
 
-def test_ideal_split_has_no_error():
-    figures = handover.analyse(log(-4e-12, -40e-12))
+def log(excess_low=0.0, excess_high=0.0, zero_excess=2e-15, dump=(0.1e-6, 6.5e-6, 65e-6), source=(0.2e-6, 12.5e-6, 125e-6)):
+    """An ngspice log as the handover deck prints it; a current out of a source is negative."""
+    lines = []
+    for name, dump_current, source_current, excess in zip(handover.LEVELS, dump, source, (0.0, excess_low, excess_high)):
+        charge = dump_current * SPAN + zero_excess + excess
+        lines.append(f"q_dump_{name}          =  {-charge:.9e} from=  2.300000e-07 to=  {2.3e-07 + SPAN:.6e}")
+        for half in ("first", "second"):
+            lines.append(f"i_dump_{name}_{half}   =  {-dump_current:.9e} from=  2.6e-07 to=  2.8e-07")
+            lines.append(f"i_source_{name}_{half} =  {-source_current:.9e} from=  2.6e-07 to=  2.8e-07")
+    return "\n".join(lines) + "\n"
+
+
+def window(level):
+    """One integrator's charge in a period at a level, less the zero input's."""
+    dump, source = {"low": (6.5e-6, 12.5e-6), "high": (65e-6, 125e-6)}[level]
+    return ((source - dump) - (0.2e-6 - 0.1e-6)) * 40e-9
+
+
+def test_steady_split_has_no_error():
+    figures = handover.analyse(log())
     assert figures["error_pct"] == pytest.approx(0, abs=1e-9)
 
 
-def test_excess_dump_is_lost_charge():
-    # 10 periods: one integrator takes 0.4 pC a period at the low level, and
-    # 0.004 pC too much reaching vdump over the run is 0.1 % of that per handover
-    figures = handover.analyse(log(-4.004e-12, -40e-12))
+def test_excess_into_vdump_is_lost_charge():
+    # 0.1 % of one window's charge at each of ten handovers
+    figures = handover.analyse(log(excess_low=10 * 0.001 * window("low")))
     assert figures["error_low_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["error_high_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["error_pct"] == pytest.approx(0.1, rel=1e-6)
 
 
-def test_short_dump_is_negative():
-    figures = handover.analyse(log(-3.996e-12, -40e-12))
-    assert figures["error_low_pct"] == pytest.approx(-0.1, rel=1e-6)
-    assert figures["error_pct"] == pytest.approx(0.1, rel=1e-6)
+def test_shortfall_is_negative():
+    figures = handover.analyse(log(excess_high=-10 * 0.002 * window("high")))
+    assert figures["error_high_pct"] == pytest.approx(-0.2, rel=1e-6)
+    assert figures["error_pct"] == pytest.approx(0.2, rel=1e-6)
 
 
-@pytest.mark.parametrize("low, high, worst", [(-4.02e-12, -40.04e-12, 0.5), (-4.004e-12, -40.4e-12, 1.0)])
+@pytest.mark.parametrize("low, high, worst", [(0.003, 0.001, 0.3), (0.001, 0.004, 0.4)])
 def test_worst_level_is_taken_in_either_order(low, high, worst):
-    assert handover.analyse(log(low, high))["error_pct"] == pytest.approx(worst, rel=1e-6)
+    text = log(excess_low=10 * low * window("low"), excess_high=10 * high * window("high"))
+    assert handover.analyse(text)["error_pct"] == pytest.approx(worst, rel=1e-6)
 
 
 def test_missing_measure_fails():
-    text = "\n".join(line for line in log(-4e-12, -40e-12).split("\n") if "q_dump_high" not in line)
-    with pytest.raises(MeasureError, match="q_dump_high is printed 0 times"):
+    text = "\n".join(line for line in log().split("\n") if not line.startswith("i_source_high_second"))
+    with pytest.raises(MeasureError, match="i_source_high_second is printed 0 times"):
         handover.analyse(text)
 
 
 def test_failed_measure_fails():
-    text = log(-4e-12, -40e-12).replace("q_source_low             =  -8.200000e-12", "q_source_low             =  failed")
+    text = "\n".join(line if not line.startswith("q_dump_low") else "q_dump_low          =  failed" for line in log().split("\n"))
     with pytest.raises(MeasureError, match="not a number"):
+        handover.analyse(text)
+
+
+def test_charge_without_span_fails():
+    text = "\n".join(line.split(" from=")[0] if line.startswith("q_dump_high") else line for line in log().split("\n"))
+    with pytest.raises(MeasureError, match="no span"):
         handover.analyse(text)
 
 
 def test_no_source_charge_fails():
     with pytest.raises(MeasureError, match="drew no charge"):
-        handover.analyse(log(-4e-12, -40e-12, source_low=0.0))
+        handover.analyse(log(source=(0.2e-6, 6.5e-6, 125e-6)))
