@@ -43,14 +43,53 @@ Bias
 Switches
 --------
 
+- The reset switch was 4 um wide and left 1.2 % of the last window on the
+  integrator after the 16 ns of reset that ss_cold allows. Each window then
+  carried a share of the one before; in the trim bench it read as a +1.2 %
+  A/B gain error, because B's slot followed a higher window than A's. The
+  reset NMOS is 16 um wide now, and the error left at ss_cold is 0.04 %.
+- The first steering control took A's make signal from the latch output and
+  B's from its inverse through different chains, so B's summing-node switch
+  stayed on about 230 ps longer than A's at ss and B's gain read 1.0 % high.
+  Both latch outputs now drive identical chains.
+- With the steering NMOS gates driven by 3 um drivers, the make and break
+  edges were so slow at ss_cold that both switches of a branch were below
+  threshold at once, and the input node dipped by 0.25 V at each handover.
+  Each make signal now has a predriver and an 8 um driver, and the overlap is
+  about three inverter delays.
+
 - pfet_01v8_lvt below 0.35 um long has no model, and ngspice stops with
   "could not find a valid modelname". Every LVT PMOS is at least 0.35 um.
-- The first steering control took the OR of a copy and a copy three inverters
-  later, which overlapped the make and the break by 120 to 150 ps at mid-rail.
-  B's make signal now spans one inverter delay on either side of A's.
 - The ready outputs first followed the make signal itself, so a cell would
   have tracked while its integrator was still integrating. They follow the
   PMOS gate of the summing-node switch, which is high only after the break.
+
+Sample and hold, and buffer
+---------------------------
+
+- The first switching order launched the return of the bottom plate to vss
+  from a logic signal, and it came 0.03 ns before the top switch had opened at
+  ff_hot. It is launched from a clipped copy of the boosted gate now, with
+  long devices on the waiting edges, which leaves at least 0.37 ns.
+- Long series PMOS pull-ups were 4.7 times slower at ss_cold than at ff_hot,
+  which left 0.27 mV of tracking error. The slow edges are on NMOS stacks and
+  single devices now.
+- The first follower (40/0.35) with a 60/1 source had a gain of 0.90 and
+  0.2 % FS of nonlinearity at ff_hot, and its source left saturation at
+  ss_cold with the bus at 0.56 V. They are 120/0.7 and 480/1.
+- A subcircuit parameter named `ln` clashes with ngspice's logarithm, so every
+  run failed. The parameters have whole names.
+
+Benches
+-------
+
+- The first handover measure took half of the source charge as vdump's
+  share. The integrating branch draws less than the dumping one by the OTA's
+  finite-bandwidth loss, so the measure read 6.8 % of lost charge at both
+  levels. It now compares vdump's charge over ten periods with its steady
+  current between handovers, which gives 0.035 % at tt.
+- The droop deck first capped its time step at 50 ps for 10 us and ran for
+  over 18 minutes. Its maximum step is 5 ns now.
 
 Sequencer and harness
 ---------------------
