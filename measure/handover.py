@@ -1,9 +1,7 @@
-import os
 import re
 import sys
-from pathlib import Path
 
-from measure.waves import MeasureError, print_figures
+from measure.waves import MeasureError, post
 
 PERIOD = 40e-9
 LEVELS = ("zero", "low", "high")
@@ -57,17 +55,15 @@ def analyse(text):
     return {"error_low_pct": low, "error_high_pct": high, "error_pct": max(abs(low), abs(high))}
 
 
+def read_log(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    return log.read_text(errors="replace")
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        log = folder / "run.log"
-        if not log.is_file():
-            raise MeasureError(f"{log} is missing")
-        print_figures(analyse(log.read_text(errors="replace")))
-    except MeasureError as error:
-        print(f"handover: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("handover", lambda folder: analyse(read_log(folder)))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.readout import COLUMNS, held_reads
-from measure.waves import MeasureError, print_figures, read_table
+from measure.waves import MeasureError, post, read_table, supply
 
 SIDES = {0: "a", 1: "b"}
 
@@ -43,15 +41,8 @@ def analyse(table, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        wanted = COLUMNS + ["v(vcm)", "v(xdut.sum_a)", "v(xdut.sum_b)"]
-        print_figures(analyse(read_table(folder / "inl.dat", wanted), vdd))
-    except MeasureError as error:
-        print(f"inl: {error}", file=sys.stderr)
-        return 1
-    return 0
+    wanted = COLUMNS + ["v(vcm)", "v(xdut.sum_a)", "v(xdut.sum_b)"]
+    return post("inl", lambda folder: analyse(read_table(folder / "inl.dat", wanted), supply()))
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from measure.readout import COLUMNS, held_reads, source_current
-from measure.waves import MeasureError, integral, print_figures, read_table
+from measure.waves import MeasureError, integral, post, read_table, supply
 
 
 def fit(reads):
@@ -53,14 +51,7 @@ def analyse(table, vdd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        print_figures(analyse(read_table(folder / "proof.dat", COLUMNS + ["i(vsupply)"]), vdd))
-    except MeasureError as error:
-        print(f"proof: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("proof", lambda folder: analyse(read_table(folder / "proof.dat", COLUMNS + ["i(vsupply)"]), supply()))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -70,3 +72,23 @@ def print_figures(figures):
         if not math.isfinite(number):
             raise MeasureError(f"{name} is not a finite number")
         print(f"{name} = {number:.6g}")
+
+
+def post(name, measure):
+    """A bench's measurement on its run folder: its figures, or one line on stderr and exit code 1."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        print_figures(measure(folder))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def supply():
+    """The corner's supply, which signoff gives every post script."""
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is '{text}', not a voltage") from None

@@ -109,3 +109,18 @@ def test_garbled_file_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         read_table(tmp_path / "proof.dat", COLUMNS)
+
+
+def test_post_fails_without_its_file(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert proof.main() == 1
+    assert "proof.dat is missing" in capsys.readouterr().err
+
+
+def test_post_fails_without_a_supply(tmp_path, monkeypatch, capsys):
+    write(ideal().table, tmp_path / "proof.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "")
+    assert proof.main() == 1
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
