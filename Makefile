@@ -31,6 +31,8 @@ sim: rtl
 
 # SIGN-OFF
 check: rtl test
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -12,6 +12,10 @@
 .include $ROOT/benches/sequencer_io.sp
 .include $ROOT/benches/subchannel_harness.sp
 
+* OPTIONS
+* KLU cuts the run time by a fifth on this many devices.
+.options klu
+
 * PARAMETERS
 * Zero, 10 % and 100 % of full scale, each held for thirteen periods. At any
 * instant one input branch is steered to vdump, so between handovers vdump

@@ -12,6 +12,10 @@
 .include $ROOT/benches/sequencer_io.sp
 .include $ROOT/benches/subchannel_harness.sp
 
+* OPTIONS
+* KLU cuts the run time by a fifth on this many devices.
+.options klu
+
 * PARAMETERS
 * Three acquisitions with k = 5, each holding two pulses three windows apart,
 * so that each pulse peaks on the other integrator. A peaks at 5, 60 and

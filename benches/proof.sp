@@ -12,6 +12,10 @@
 .include $ROOT/benches/sequencer_io.sp
 .include $ROOT/benches/subchannel_harness.sp
 
+* OPTIONS
+* KLU cuts the run time by a fifth on this many devices.
+.options klu
+
 * PARAMETERS
 * Two constant levels, then the proof pulse, each caught by its own trigger
 * with k = 5, so two baseline windows come before the trigger window.

@@ -119,7 +119,10 @@ names the part of the work that will add it.
      - rdrst is released at the falling edge in the middle of the first read
        period and rd[p] rises at the next rising edge.
      - Icarus test checks that rdrst and any rd are never high together and
-       never change at the same instant.
+       that rdrst is released on an edge where no rd changes. rd[p] still
+       falls on the edge where the next read's rdrst rises; the cell has
+       been read by then, and its leftover charge is overwritten when it
+       next tracks.
    * - 13
      - vsh was specified by resistance alone; 1.5 kOhm with 100 pF lets a
        full-scale sample after idle lower the next samples by several mV,
