@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from measure.readout import COLUMNS, held_reads
-from measure.waves import MeasureError, post, read_table, supply
+from measure.waves import MeasureError, crossings, post, read_table, supply
 
 SIDES = {0: "a", 1: "b"}
 
@@ -30,10 +30,11 @@ def analyse(table, vdd):
     figures["inl_pct_fs"] = max(figures.values())
     figures["peak_held_v"] = max(read.value for read in every)
 
-    # summing nodes while integrating
+    # summing nodes while integrating, once the sequencer runs
+    running = table["time"] > crossings(table["time"], table["v(sel)"], vdd / 2, 0)[0]
     excursion = 0.0
     for name in SIDES.values():
-        integrating = table[f"v(xdut.xs.make_{name})"] > vdd / 2
+        integrating = running & (table[f"v(xdut.xs.make_{name})"] > vdd / 2)
         offset = table[f"v(xdut.sum_{name})"][integrating] - table["v(vcm)"][integrating]
         excursion = max(excursion, float(np.max(np.abs(offset))))
     figures["sum_excursion_mv"] = 1e3 * excursion

@@ -69,3 +69,11 @@ def test_summing_node_excursion_counts_only_while_integrating():
     run.table["v(xdut.sum_b)"][run.table["v(xdut.xs.make_b)"] < VDD / 2] = 0.55 + 0.2
     figures = inl.analyse(run.table, VDD)
     assert figures["sum_excursion_mv"] == pytest.approx(30, abs=1e-6)
+
+
+def test_summing_node_before_the_sequencer_runs_is_left_out():
+    run = with_summing_nodes(Subchannel(STOPS, pulses([100e-6, 300e-6, 500e-6])))
+    start = run.table["time"] < 5e-9
+    run.table["v(xdut.xs.make_b)"][start] = VDD
+    run.table["v(xdut.sum_b)"][start] = 0.55 + 0.2
+    assert inl.analyse(run.table, VDD)["sum_excursion_mv"] < 1e-6

@@ -22,7 +22,33 @@ The technique that sets the design apart is virtual-ground steering with a boots
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/subchannel.toml` of these sources, on the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The run took 20 minutes on 8 cores. Rows whose part is not built yet stand in `signoff/pending`, so the run ends SIGNOFF OPEN.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, held samples of the proof pulse summed against the source charge | at most 0.5 % | 0.140 | | | met |
+| function_all, the same at every corner | at most 1 % | 0.140 | 0.146 | 0.459 | met |
+| supply_current, whole acquisition and read-out | at most 3.4 mA at tt | 2.72 | | | met |
+| inl, held-sample nonlinearity, 5 to 100 % FS | at most 0.5 % FS | 0.033 | 0.137 | 0.094 | met |
+| handover, charge diverted at a handover, constant input | at most 0.5 % | 0.039 | 0.029 | 0.065 | met |
+| droop, held sample over 10 us | at most 1 mV at ff_hot | | | 0.127 | met |
+| phase_margin, integrator loop | at least 55 deg | 78.9 | 85.5 | 71.5 | met |
+| startup, bias settled after the supply ramp | at most 5 us | 0.006 | 0.010 | 0.003 | met |
+| trim_match, 20 mismatch samples within 0.2 % after trim | at least 0.95 | | 1.00 | | met |
+| trim_error, after trim (reported) | | | -0.092 to 0.116 % | | reported |
+| untrimmed_error, at code 16 (reported) | | | -0.87 to 1.33 % | | reported |
+| pedestal_difference, A against B (reported) | | | -27.3 to 33.8 mV | | reported |
+| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.007 | 0.025 | 0.002 | met |
+| model_agreement, logic_bench, logic_checks, logic_reset, flow rows | | | | | not built yet, pending |
+| noise, fom (stretch) | | | | | not built yet |
+
+The proof bench also prints the supply current at the other corners, 2.00 mA at ss_cold and 3.73 mA at ff_hot; the specification bounds it at typical only. The summing node stays within 49, 65 and 43 mV of vcm while integrating the inl bench's pulses (tt, ss_cold, ff_hot).
+
+![Proof pulse at typical](doc/proof_tt.png)
+
+![Held-sample nonlinearity](doc/inl.png)
+
+Both plots are made by `doc/plots.py` from the same run's waveforms.
 
 ## Pins
 
