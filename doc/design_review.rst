@@ -97,9 +97,10 @@ names the part of the work that will add it.
      - During the make-before-break overlap part of the charge goes to
        vdump; with skew and offset the loss reaches 0.57 % at 20 % FS.
      - breaks handover at low input
-     - Short overlap (one inverter delay); A's dump-on and B's sum-on come
-       from one driver, A's sum-off and B's dump-off from another; static
-       offset taken as a pedestal.
+     - Short overlap (about three inverter delays, from identical chains on
+       both latch outputs); A's dump-on and B's sum-on come from one driver,
+       A's sum-off and B's dump-off from another; static offset taken as a
+       pedestal.
      - handover at 10 % and 100 % FS with the zero-input pedestal subtracted,
        every corner.
    * - 11
