@@ -101,8 +101,9 @@ Cload out vss 2p
 .tran 0.1n {t_start+t_span+10n} 0 5n
 
 * MEASURE
-* Each opening time is taken before the first reading, and droop_mv uses them,
-* so a cell that has not opened by then leaves the run without a figure.
+* Each opening time is taken before the first reading. The post script needs
+* them all, so a cell that has not opened by then leaves the run without a
+* figure.
 .meas tran opened_at0 when v(opened0)={vdd/2} rise=1 to={t_start}
 .meas tran opened_at1 when v(opened1)={vdd/2} rise=1 to={t_start}
 .meas tran opened_at2 when v(opened2)={vdd/2} rise=1 to={t_start}
@@ -118,19 +119,12 @@ Cload out vss 2p
 .meas tran held_v4 find v(top4) at={t_start}
 .meas tran held_v5 find v(top5) at={t_start}
 
-* change over the span
+* level at the end of the span
 .meas tran end_v0 find v(top0) at={t_start+t_span}
 .meas tran end_v1 find v(top1) at={t_start+t_span}
 .meas tran end_v2 find v(top2) at={t_start+t_span}
 .meas tran end_v3 find v(top3) at={t_start+t_span}
 .meas tran end_v4 find v(top4) at={t_start+t_span}
 .meas tran end_v5 find v(top5) at={t_start+t_span}
-.meas tran droop_mv0 param='1000*(end_v0-held_v0)+0*opened_at0'
-.meas tran droop_mv1 param='1000*(end_v1-held_v1)+0*opened_at1'
-.meas tran droop_mv2 param='1000*(end_v2-held_v2)+0*opened_at2'
-.meas tran droop_mv3 param='1000*(end_v3-held_v3)+0*opened_at3'
-.meas tran droop_mv4 param='1000*(end_v4-held_v4)+0*opened_at4'
-.meas tran droop_mv5 param='1000*(end_v5-held_v5)+0*opened_at5'
-.meas tran droop_mv param='max(max(max(abs(droop_mv0),abs(droop_mv1)),max(abs(droop_mv2),abs(droop_mv3))),max(abs(droop_mv4),abs(droop_mv5)))'
 
 .end

@@ -74,8 +74,12 @@ Vprobe out_a network dc 0 ac 1
 Iprobe 0 out_a dc 0 ac 0
 
 * MEASURE
+* Each point runs the probe's voltage and current injections and writes both;
+* the post script forms the loop gain and its margins.
 .control
 save v(out_a) v(sum_a) i(vprobe) i(vota)
+set wr_singlescale
+set wr_vecnames
 
 * quiescent
 op
@@ -86,22 +90,11 @@ set idd_ota = "$&idd"
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 1e5 5e9
+wrdata loop_quiescent_voltage.dat v(out_a) i(vprobe)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1e5 5e9
-let loop = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(out_a)-ac1.v(out_a)*ac2.i(vprobe))+ac1.v(out_a)+ac2.i(vprobe)))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_quiescent when loop_db=0 fall=1
-meas ac phase_quiescent find loop_deg when loop_db=0 fall=1
-meas ac f180_quiescent when loop_deg=-180 fall=1
-meas ac loop180_quiescent find loop_db at=f180_quiescent
-let pm_quiescent = 180 + phase_quiescent
-let gm_quiescent = -loop180_quiescent
-let ugf_quiescent_mhz = ugf_quiescent/1e6
-set pm_quiescent = "$&pm_quiescent"
-set ugf_quiescent = "$&ugf_quiescent_mhz"
-set gm_quiescent = "$&gm_quiescent"
+wrdata loop_quiescent_current.dat v(out_a) i(vprobe)
 
 * full-scale peak
 * Half a volt below vcm draws the peak current of a full-scale output swing.
@@ -113,38 +106,16 @@ set sum_peak = "$&v(sum_a)"
 alter vprobe acmag=1
 alter iprobe acmag=0
 ac dec 40 1e5 5e9
+wrdata loop_peak_voltage.dat v(out_a) i(vprobe)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 40 1e5 5e9
-let loop = -1/(1-1/(2*(ac3.i(vprobe)*ac4.v(out_a)-ac3.v(out_a)*ac4.i(vprobe))+ac3.v(out_a)+ac4.i(vprobe)))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_peak when loop_db=0 fall=1
-meas ac phase_peak find loop_deg when loop_db=0 fall=1
-meas ac f180_peak when loop_deg=-180 fall=1
-meas ac loop180_peak find loop_db at=f180_peak
-let pm_peak = 180 + phase_peak
-let gm_peak = -loop180_peak
-let ugf_peak_mhz = ugf_peak/1e6
-
-* worst of the two
-let pm_worst = pm_peak
-let pm_other = $pm_quiescent
-if pm_other < pm_worst
-  let pm_worst = pm_other
-end
+wrdata loop_peak_current.dat v(out_a) i(vprobe)
 
 echo "out_quiescent_v = $out_quiescent"
 echo "sum_quiescent_v = $sum_quiescent"
 echo "idd_ota_ma = $idd_ota"
-echo "ugf_quiescent_mhz = $ugf_quiescent"
-echo "pm_quiescent_deg = $pm_quiescent"
-echo "gain_margin_quiescent_db = $gm_quiescent"
 echo "out_peak_v = $out_peak"
 echo "sum_peak_v = $sum_peak"
-echo "ugf_peak_mhz = $&ugf_peak_mhz"
-echo "pm_peak_deg = $&pm_peak"
-echo "gain_margin_peak_db = $&gm_peak"
-echo "pm_deg = $&pm_worst"
 .endc
 .end

@@ -1,23 +1,9 @@
-import re
 import sys
 
-from measure.waves import MeasureError, post
+from measure.waves import MeasureError, post, read_log, read_measure
 
 PERIOD = 40e-9
 LEVELS = ("zero", "low", "high")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def read_measure(text, name):
-    """One measure's value, and its span where it has one, printed exactly once."""
-    lines = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)(.*)$", text)
-    if len(lines) != 1:
-        raise MeasureError(f"{name} is printed {len(lines)} times")
-    value, rest = lines[0]
-    if not re.fullmatch(NUMBER, value):
-        raise MeasureError(f"{name} reads '{value}', not a number")
-    span = re.search(rf"from=\s*({NUMBER})\s+to=\s*({NUMBER})", rest)
-    return float(value), (float(span[1]), float(span[2])) if span else None
 
 
 def level(text, name):
@@ -53,13 +39,6 @@ def handover_error(text, name):
 def analyse(text):
     low, high = handover_error(text, "low"), handover_error(text, "high")
     return {"error_low_pct": low, "error_high_pct": high, "error_pct": max(abs(low), abs(high))}
-
-
-def read_log(folder):
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasureError(f"{log} is missing")
-    return log.read_text(errors="replace")
 
 
 def main():

@@ -1,9 +1,13 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class MeasureError(Exception):
@@ -92,3 +96,22 @@ def supply():
         return float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD is '{text}', not a voltage") from None
+
+
+def read_measure(text, name):
+    """One measure's value, and its span where it has one, printed exactly once."""
+    lines = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)(.*)$", text)
+    if len(lines) != 1:
+        raise MeasureError(f"{name} is printed {len(lines)} times")
+    value, rest = lines[0]
+    if not re.fullmatch(NUMBER, value):
+        raise MeasureError(f"{name} reads '{value}', not a number")
+    span = re.search(rf"from=\s*({NUMBER})\s+to=\s*({NUMBER})", rest)
+    return float(value), (float(span[1]), float(span[2])) if span else None
+
+
+def read_log(folder):
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    return log.read_text(errors="replace")
