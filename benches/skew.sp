@@ -88,6 +88,5 @@ Cdigitizer out 0 2p
 .tran 1n 280n
 .meas tran held_nominal find v(top0) at=275n
 .meas tran held_skewed find v(top2) at=275n
-.meas tran skew_error_pct param='100 * abs(held_skewed - held_nominal) / 0.5'
 
 .end

@@ -73,7 +73,7 @@ Full scale is 0.5 V of held sample on C_h at every corner. vsh sits 60 mV below 
 | `cells/` | one block a file: `ota`, `integrator_pair`, `switches`, `sample_hold`, `buffer`, `bias`, and the top level `subchannel` |
 | `rtl/` | `sequencer.sv` and its co-simulation wrapper |
 | `benches/` | ngspice decks, one a row, and the sequencer's co-simulation harness |
-| `measure/` | the Python measurements behind proof, inl and handover |
+| `measure/` | the Python measurements that turn each bench's waveforms or measures into its figures |
 | `trim/` | the production trim procedure |
 | `tests/` | pytest tests of the measurements and the trim, and the Icarus test of the sequencer |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
