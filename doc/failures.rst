@@ -45,9 +45,11 @@ Switches
 
 - The reset switch was 4 um wide and left 1.2 % of the last window on the
   integrator after the 16 ns of reset that ss_cold allows. Each window then
-  carried a share of the one before; in the trim bench it read as a +1.2 %
-  A/B gain error, because B's slot followed a higher window than A's. The
-  reset NMOS is 16 um wide now, and the error left at ss_cold is 0.04 %.
+  carried a share of the one before. The proof pulse at ss_cold summed 3.1 %
+  high, and in the trim bench it read as a +1.2 % A/B gain error, because B's
+  slot followed a higher window than A's. The reset NMOS is 16 um wide now;
+  the proof at ss_cold errs by 0.15 % and the trim bench's A/B error at the
+  centre code is 0.04 % without mismatch.
 - The first steering control took A's make signal from the latch output and
   B's from its inverse through different chains, so B's summing-node switch
   stayed on about 230 ps longer than A's at ss and B's gain read 1.0 % high.
