@@ -1,15 +1,6 @@
 * proof pulse through the whole sub-channel
 
 * INCLUDE
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/cells/ota.spice
-.include $ROOT/cells/integrator_pair.spice
-.include $ROOT/cells/switches.spice
-.include $ROOT/cells/sample_hold.spice
-.include $ROOT/cells/buffer.spice
-.include $ROOT/cells/bias.spice
-.include $ROOT/cells/subchannel.spice
-.include $ROOT/benches/sequencer_io.sp
 .include $ROOT/benches/subchannel_harness.sp
 
 * OPTIONS

@@ -2,6 +2,8 @@
 
 * INCLUDE
 .include $ROOT/cells/integrator_pair.spice
+.include $ROOT/benches/references.sp
+.include $ROOT/benches/pair_controls.sp
 
 * OPTIONS
 * KLU cuts the run time by a fifth on this many devices.
@@ -11,51 +13,12 @@
 * Two constant levels in parts of this corner's full scale. Windows 2 and 3
 * take the low level, windows 6 and 7 the high one; the others settle.
 .param level_low=0.2 level_high=0.8
-.param gain_loss=0.82 divider=1.096
 .func ramp(t, t0) {min(max((t - t0) * 1e9, 0), 1)}
 
-* SUPPLY AND REFERENCES
-Vsupply supply 0 {vdd}
-Rsupply supply vdd 0.5
-Cdecouple vdd 0 10n
-Vvcm vcm_source 0 0.55
-Rvcm vcm_source vcm 1k
-Cvcm vcm 0 1n
-Vvdump vdump_source 0 0.55
-Rvdump vdump_source vdump 3.9
-Vvsh vsh_source 0 0.49
-Rvsh vsh_source vsh 2k
-Cvsh vsh 0 10n
-
-* CORNER SENSE
-Vsense_r sense_r 0 1
-XSR sense_r 0 0 sky130_fd_pr__res_high_po_5p73 l=16.4
-Vsense_c sense_c 0 pwl(0 0 100u 1)
-XSC sense_c 0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-Btau tau 0 V = 16.6 * max(-i(Vsense_c) * 100e-6, 1e-16) / max(-i(Vsense_r), 1e-6) * 1e9
-Bfull full 0 V = 0.5 * V(tau) / (40 * {gain_loss}) * {divider}
-
 * TEST CHARGES
-Bpmt pmt 0 V = 0.55 - V(full) * ({level_low} * (1 - ramp(time, 220n)) + {level_high} * ramp(time, 220n))
+Bpmt pmt 0 V = 0.55 - V(full_constant) * ({level_low} * (1 - ramp(time, 220n)) + {level_high} * ramp(time, 220n))
 Rpmt pmt in 50
 Cpad in 0 0.5p
-
-* CONTROLS
-* The sequencer's pattern, through kit buffers, with both resets closed first.
-Vsel sel_source 0 pulse(0 {vdd} 10n 0.3n 0.3n 39.7n 80n)
-Vdump_a dump_a_source 0 pwl(0 {vdd} 10n {vdd} 10.3n 0 70n 0 70.3n {vdd} 90n {vdd} 90.3n 0 150n 0 150.3n {vdd} 170n {vdd} 170.3n 0 230n 0 230.3n {vdd} 250n {vdd} 250.3n 0 310n 0 310.3n {vdd} 330n {vdd} 330.3n 0)
-Vdump_b dump_b_source 0 pwl(0 {vdd} 10n {vdd} 10.3n 0 30n 0 30.3n {vdd} 50n {vdd} 50.3n 0 110n 0 110.3n {vdd} 130n {vdd} 130.3n 0 190n 0 190.3n {vdd} 210n {vdd} 210.3n 0 270n 0 270.3n {vdd} 290n {vdd} 290.3n 0 350n 0 350.3n {vdd})
-Vidle idle 0 0
-XBsel sel_source 0 0 vdd vdd sel sky130_fd_sc_hd__buf_4
-XBdump_a dump_a_source 0 0 vdd vdd dump_a sky130_fd_sc_hd__buf_4
-XBdump_b dump_b_source 0 0 vdd vdd dump_b sky130_fd_sc_hd__buf_4
-
-* TRIM PINS
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 {vdd}
 
 * DUT
 Xpair in x_a x_b sum_a sum_b out_a out_b vcm ibias_a ibias_b trim0 trim1 trim2 trim3 trim4 vdd 0 integrator_pair
