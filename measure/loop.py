@@ -1,29 +1,16 @@
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.waves import MeasureError, crossings, post
+from measure.waves import MeasureError, crossings, post, read_rows
 
 POINTS = ("quiescent", "peak")
 PROBE = ("v(out_a)", "i(vprobe)")
 
 
 def read_complex(path, names):
-    """Frequency and complex vectors of an ngspice wrdata file, each vector as a real and an imaginary column."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
-    header = [name.lower() for name in lines[0]]
-    if not header or header[0] != "frequency":
-        raise MeasureError(f"{path} has no header row starting with frequency")
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError as error:
-        raise MeasureError(f"{path} holds a line that is not numbers: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} has rows of another width than its header, or no data")
+    """Frequency and complex vectors of an AC run's wrdata file, each vector as a real and an imaginary column."""
+    header, data = read_rows(path, "frequency")
     vectors = {}
     for name in names:
         columns = [index for index, word in enumerate(header) if word == name]

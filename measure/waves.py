@@ -14,15 +14,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, wanted):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_rows(path, scale):
+    """Header and numbers of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = path.read_text().split("\n")
     names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} has no header row starting with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path} has no header row starting with {scale}")
     rows = [line.split() for line in lines[1:] if line.strip()]
     if len(rows) < 2:
         raise MeasureError(f"{path} holds no data")
@@ -34,9 +34,15 @@ def read_table(path, wanted):
         raise MeasureError(f"{path} has rows of another width than its header")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has {scale} that does not rise")
+    return names, data
+
+
+def read_table(path, wanted):
+    """Columns of a transient's wrdata file, by name."""
+    names, data = read_rows(path, "time")
     table = dict(zip(names, data.T))
-    if np.any(np.diff(table["time"]) <= 0):
-        raise MeasureError(f"{path} has time that does not rise")
     missing = [name for name in wanted if name.lower() not in table]
     if missing:
         raise MeasureError(f"{path} lacks the columns {', '.join(missing)}")
