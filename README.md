@@ -22,7 +22,7 @@ The technique that sets the design apart is virtual-ground steering with a boots
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/subchannel.toml` of these sources, on the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The run took 20 minutes on 8 cores. Rows whose part is not built yet stand in `signoff/pending`, so the run ends SIGNOFF OPEN.
+Every figure below comes from one `signoff run signoff/subchannel.toml` of these sources, on the schematic netlists with junction areas and estimated wire loads; no block is drawn yet. The run took 20 to 24 minutes on 8 cores. Rows whose part is not built yet stand in `signoff/pending`, so the run ends SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -35,10 +35,10 @@ Every figure below comes from one `signoff run signoff/subchannel.toml` of these
 | phase_margin, integrator loop | at least 55 deg | 78.9 | 85.5 | 71.5 | met |
 | startup, bias settled after the supply ramp | at most 5 us | 0.006 | 0.010 | 0.003 | met |
 | trim_match, 20 mismatch samples within 0.2 % after trim | at least 0.95 | | 1.00 | | met |
-| trim_error, after trim (reported) | | | -0.092 to 0.116 % | | reported |
+| trim_error, after trim (reported) | | | -0.096 to 0.116 % | | reported |
 | untrimmed_error, at code 16 (reported) | | | -0.87 to 1.33 % | | reported |
 | pedestal_difference, A against B (reported) | | | -27.3 to 33.8 mV | | reported |
-| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.007 | 0.025 | 0.002 | met |
+| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.007 | 0.024 | 0.002 | met |
 | model_agreement, logic_bench, logic_checks, logic_reset, flow rows | | | | | not built yet, pending |
 | noise, fom (stretch) | | | | | not built yet |
 
