@@ -1,7 +1,8 @@
 integrator A loop gain by a Tian probe, quiescent and at the full-scale peak
 
 * INCLUDE
-.include $ROOT/cells/integrator_pair.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/integrator_core.spice
 
 * PARAMETERS
 .param vcm=0.55
@@ -31,6 +32,7 @@ Rsel high_source sel 100
 Rtrack high_source track 100
 Ropened high_source opened_odd 100
 Rlow low 0 100
+Rtrim4 high_source trim4 100
 
 * DUT
 Xbias ibias_a ibias_b ibias_buf vdd 0 bias
@@ -44,9 +46,9 @@ Rbus rbus_source rbus_buffer 1k
 Cdigitizer buffer_out 0 2p
 
 * feedback network
-XRA in x_a 0 input_resistor
-XCA sum_a network main_capacitor
-XTA sum_a network vdd 0 trim_fixed
+* The core, extracted once the models configuration names its layout. B is at
+* code 16 and its half steers its current to vdump.
+XCORE in x_a x_b sum_a sum_b network out_b low low low low trim4 vdd 0 integrator_core
 Rdc network sum_a {rdc}
 
 * A steered to its summing node, both resets open. The tracking cell tracks
@@ -97,8 +99,10 @@ ac dec 40 1e5 5e9
 wrdata loop_quiescent_current.dat v(out_a) i(vprobe)
 
 * full-scale peak
-* Half a volt below vcm draws the peak current of a full-scale output swing.
-alterparam vin_level=0.05
+* Half a volt below vcm at R_A draws the peak current of a full-scale output
+* swing. R_B draws as much through the same 50 Ohm, so the source steps
+* 23 mV further down.
+alterparam vin_level=0.027
 reset
 op
 set out_peak = "$&v(out_a)"

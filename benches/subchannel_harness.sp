@@ -1,6 +1,7 @@
 * INCLUDE
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/ota.spice
+.include $ROOT/cells/integrator_core.spice
 .include $ROOT/cells/integrator_pair.spice
 .include $ROOT/cells/switches.spice
 .include $ROOT/cells/sample_hold.spice

@@ -1,6 +1,7 @@
 * integrator pair and switches for the production trim
 
 * INCLUDE
+.include $ROOT/cells/integrator_core.spice
 .include $ROOT/cells/integrator_pair.spice
 .include $ROOT/benches/references.sp
 .include $ROOT/benches/pair_controls.sp
