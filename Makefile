@@ -1,10 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := ota integrator_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl rtl-test test sim check clean
+.PHONY: all rtl rtl-test layout test sim check clean
 
-all: rtl
+all: rtl layout
 
 # SEQUENCER
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
@@ -20,6 +23,19 @@ build/rtl/sequencer_tb.vvp: tests/rtl/sequencer_tb.sv rtl/sequencer.sv
 rtl-test: build/rtl/sequencer_tb.vvp
 	vvp -n build/rtl/sequencer_tb.vvp
 
+# LAYOUT
+# Each script draws one leaf cell and writes build/mag/CELL.mag and
+# build/gds/CELL.gds. Magic reports a Tcl error without failing, so the
+# outputs are checked.
+build/mag/%.mag build/gds/%.gds: layout/%.tcl
+	mkdir -p build/mag build/gds
+	rm -f build/mag/$*.mag build/gds/$*.gds
+	$(MAGIC) $< </dev/null
+	test -s build/mag/$*.mag
+	test -s build/gds/$*.gds
+
+layout: $(foreach cell,$(LAYOUT_CELLS),build/mag/$(cell).mag)
+
 # TESTS
 test: rtl-test
 	$(PYTHON) -m pytest -q tests
@@ -30,13 +46,20 @@ sim: rtl
 	$(SIGNOFF) sim signoff/subchannel.toml proof --corner tt
 
 # SIGN-OFF
-check: rtl test
+check: rtl layout test
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of process, supply and
+# temperature, once before the corners count as closed. CI never runs it.
+.PHONY: crossings
+crossings: layout
+	$(SIGNOFF) run crossings/crossings.toml --out build/crossings -j 4
 
 clean:
 	rm -rf build

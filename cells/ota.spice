@@ -1,5 +1,3 @@
-* Wire loads are 0.15 fF per um of the expected route, the length given beside each one.
-
 .subckt ota inp inn out ibias vdd vss
 
 * BIAS MIRROR
@@ -13,8 +11,8 @@ XM1 d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=20 ad=46.4 as=46.4
 XM2 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=20 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * MIRROR LOAD
-XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long for first-stage gain
-XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ long for first-stage gain
+XM4 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * SECOND STAGE
 XM6 cascode d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.25 nf=14 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ short, so gm near 10 mS on a small gate
@@ -24,13 +22,5 @@ XM10 bias_cascode bias_cascode vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1 ad=
 * COMPENSATION
 XRZ d2 zero vss sky130_fd_pr__res_high_po_2p85 l=8 $ 1.05 kOhm, left-half-plane zero below the loop crossover
 XCC zero out sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
-
-* WIRES
-Cw_tail tail vss 3f $ 20 um
-Cw_d1 d1 vss 2f $ 15 um
-Cw_d2 d2 vss 3f $ 20 um
-Cw_zero zero vss 1.5f $ 10 um
-Cw_cascode cascode vss 1.5f $ 10 um
-Cw_bias_cascode bias_cascode vss 3f $ 20 um
 
 .ends ota
