@@ -53,7 +53,7 @@ XOP2 opened opened_b vdd vss sample_hold_inverter
 XBL1 opened_b request gate_up bottom_low vdd vss sample_hold_aoi21 length_n=0.8 length_p=0.5  $ both edges slow
 XBL2 bottom_low bottom_low_b vdd vss sample_hold_inverter
 XBS1 request bottom_low_b bottom_share_b vdd vss sample_hold_nand2 length_n=1.2  $ slow fall, fast rise at the sampling instant
-XBS2 bottom_share_b bottom_share vdd vss sample_hold_inverter width_n=0.84  $ opens the bottom plate fast
+XBS2 bottom_share_b bottom_share vdd vss sample_hold_inverter width_n=0.84 length_p=0.5  $ opens the bottom plate fast, closes it slowly
 XPH1 bottom_share release vdd vss sample_hold_inverter length_n=0.8 length_p=0.7  $ both edges slow
 XPH2 release track vdd vss sample_hold_inverter
 
@@ -81,7 +81,7 @@ XCB boost_high boost_low sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 0.4 pF, ten tim
 XMCH boost_high gate vdd boost_high sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ recharges in a few ns, well on the boosted node
 XMTOP gate link boost_high boost_high sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ charges the gate in about 0.2 ns
 XMIN hold gate boost_low vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ boost_low follows hold
-XMDN boost_low release vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clears boost_low in well under 1 ns
+XMDN boost_low gate_down vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds boost_low on vss until the gate is up
 XMPK link gate boost_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ link follows boost_low
 XMST link track boost_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ starts the boost
 XMPU link track vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds XMTOP off

@@ -69,7 +69,7 @@ XMP sum off out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16
 * READ GATE
 * Long regular-Vt NMOS keeps off-leakage of a held sample under 40 pA at ff_hot.
 .subckt read_gate top rbus on off vdd vss
-XMN top on rbus vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ 4 kOhm against 80 fF of bus
+XMN top on rbus vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38  $ 1 kOhm against 110 fF of bus and follower gate, settles in 20 ns at ss and 70 C
 XMP top off rbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, completes the gate
 .ends read_gate
 
@@ -175,6 +175,20 @@ Cw_make_b make_b vss 6f  $ 40 um to two steering gates
 Cw_make_b_b make_b_b vss 6f  $ 40 um to two steering gates
 .ends steering_control
 
+* OUTPUT CLAMP
+* An over-range window would drive an integrator output to vdd and the
+* boosted gates of its cells to twice vdd. The sense PMOS, its gate on vss
+* and its well on vdd, stays in weak inversion below about 1.2 V at every
+* corner. Its current in the resistor turns on the sink, which takes the
+* OTA's whole output current near 1.35 V and adds under 30 uS to the OTA's
+* output at 1.05 V, the top of full scale.
+.subckt output_clamp out vdd vss
+XMS sense vss out vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.1 to 1.4 uA at 1.05 V
+XR sense vss vss sky130_fd_pr__res_high_po_0p69 l=42  $ 20 kOhm, the sink's gate reaches threshold at 30 uA
+XMN out sense vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 1.5 to 2.5 mA at 1.4 V
+Cw_sense sense vss 0.3f  $ 2 um
+.ends output_clamp
+
 * SWITCHES
 .subckt switches x_a x_b sum_a sum_b out_a out_b vdump top0 top1 top2 top3 top4 top5 top6 top7 rbus sel dump_a dump_b rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 opened0 opened1 opened2 opened3 opened4 opened5 opened6 opened7 ready_a ready_b vdd vss
 
@@ -206,6 +220,10 @@ XC4 top4 rbus rd4 vdd vss read_channel
 XC5 top5 rbus rd5 vdd vss read_channel
 XC6 top6 rbus rd6 vdd vss read_channel
 XC7 top7 rbus rd7 vdd vss read_channel
+
+* output clamps
+XCLA out_a vdd vss output_clamp
+XCLB out_b vdd vss output_clamp
 
 * wire loads
 Cw_x_a x_a vss 3f  $ 20 um
