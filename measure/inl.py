@@ -6,6 +6,7 @@ from measure.readout import COLUMNS, held_reads
 from measure.waves import MeasureError, crossings, post, read_table, supply
 
 SIDES = {0: "a", 1: "b"}
+POINTS = 8  # held samples each integrator needs for its best line
 
 
 def nonlinearity(reads):
@@ -23,11 +24,15 @@ def nonlinearity(reads):
 
 def analyse(table, vdd):
     groups = held_reads(table, vdd)
-    if len(groups) < 3:
-        raise MeasureError(f"the run holds {len(groups)} acquisitions, too few for a best line")
     every = [read for group in groups for read in group]
-    figures = {f"inl_{name}_pct_fs": nonlinearity([read for read in every if read.cell % 2 == side]) for side, name in SIDES.items()}
-    figures["inl_pct_fs"] = max(figures.values())
+    figures = {}
+    for side, name in SIDES.items():
+        reads = [read for read in every if read.cell % 2 == side]
+        if len(reads) < POINTS:
+            raise MeasureError(f"integrator {name.upper()} has {len(reads)} held samples, fewer than {POINTS}")
+        figures[f"inl_{name}_pct_fs"] = nonlinearity(reads)
+        figures[f"lowest_{name}_pct_fs"] = 100 * min(read.charge for read in reads) / max(read.charge for read in reads)
+    figures["inl_pct_fs"] = max(figures[f"inl_{name}_pct_fs"] for name in SIDES.values())
     figures["peak_held_v"] = max(read.value for read in every)
 
     # summing nodes while integrating, once the sequencer runs

@@ -3,55 +3,77 @@ import sys
 import numpy as np
 
 from measure.readout import COLUMNS, held_reads, source_current
-from measure.waves import MeasureError, integral, post, read_table, supply
+from measure.waves import MeasureError, integral, post, read_log, read_measure, read_table, supply
+
+ZERO_SHARE = 0.005  # a calibration window below this share of the largest is a zero-input window
+LEVEL_SHARE = 0.5  # and one above this share is a level window
 
 
-def fit(reads):
-    """Pedestal and gain of one integrator by least squares over its calibration reads."""
-    charges = np.array([read.charge for read in reads])
-    values = np.array([read.value for read in reads])
-    if np.ptp(charges) <= 0:
-        raise MeasureError("the calibration levels give one charge only")
-    gain, pedestal = np.polyfit(charges, values, 1)
+def calibrate(reads, share):
+    """Pedestal at zero input, gain at the known level, and the full-scale charge, of one integrator.
+
+    share is the level's part of full scale, so the largest level window,
+    which the level fills from end to end, also gives the charge of a
+    full-scale window."""
+    largest = max(abs(read.charge) for read in reads)
+    zero = [read for read in reads if abs(read.charge) < ZERO_SHARE * largest]
+    level = [read for read in reads if read.charge > LEVEL_SHARE * largest]
+    if len(zero) + len(level) != len(reads):
+        raise MeasureError("a calibration window is neither at zero input nor at the level")
+    if not zero or not level:
+        raise MeasureError(f"the calibration holds {len(zero)} zero-input and {len(level)} level windows")
+    pedestal = float(np.mean([read.value for read in zero]))
+    charges = np.array([read.charge for read in level])
+    gain = float(np.sum(charges * (np.array([read.value for read in level]) - pedestal)) / np.sum(charges ** 2))
     if gain <= 0:
         raise MeasureError(f"the gain is {gain:.3g} V/C, so a sign is wrong")
-    return pedestal, gain
+    return pedestal, gain, float(np.max(charges)) / share
 
 
-def analyse(table, vdd):
+def analyse(table, vdd, share):
     time = table["time"]
+    if not 0 < share <= 1:
+        raise MeasureError(f"the calibration level is {share} of full scale")
     groups = held_reads(table, vdd)
-    if len(groups) != 3:
-        raise MeasureError(f"the run holds {len(groups)} acquisitions, not two calibrations and a pulse")
+    if len(groups) != 2:
+        raise MeasureError(f"the run holds {len(groups)} acquisitions, not a calibration and a pulse")
 
     # calibration
-    calibration = groups[0] + groups[1]
-    line = {side: fit([read for read in calibration if read.cell % 2 == side]) for side in (0, 1)}
+    calibration, pulse = groups
+    line = {side: calibrate([read for read in calibration if read.cell % 2 == side], share) for side in (0, 1)}
 
     # pulse
-    pulse = groups[2]
-    estimate = sum((read.value - line[read.cell % 2][0]) / line[read.cell % 2][1] for read in pulse)
+    estimates = [(read.value - line[read.cell % 2][0]) / line[read.cell % 2][1] for read in pulse]
+    window_errors = [100 * (estimate - read.charge) / line[read.cell % 2][2] for estimate, read in zip(estimates, pulse)]
     reference = integral(time, source_current(table), min(read.start for read in pulse), max(read.end for read in pulse))
     if reference <= 0:
         raise MeasureError("the proof pulse drew no charge")
-    error = 100 * (estimate / reference - 1)
+    error = 100 * (sum(estimates) / reference - 1)
 
-    # supply over the last acquisition and its read-out
+    # supply over the pulse acquisition and its read-out
     supply = -table["i(vsupply)"]
-    begin, finish = groups[1][-1].time, pulse[-1].time
+    begin, finish = calibration[-1].time, pulse[-1].time
     current = integral(time, supply, begin, finish) / (finish - begin)
 
     figures = {f"held_{number}": read.value for number, read in enumerate(pulse)}
     figures |= {f"charge_{number}_pc": read.charge * 1e12 for number, read in enumerate(pulse)}
+    figures |= {f"window_error_{number}_pct_fs": value for number, value in enumerate(window_errors)}
     figures |= {"gain_a_v_per_pc": line[0][1] * 1e-12, "gain_b_v_per_pc": line[1][1] * 1e-12,
                 "pedestal_a_v": line[0][0], "pedestal_b_v": line[1][0],
-                "charge_reference_pc": reference * 1e12, "charge_sum_pc": estimate * 1e12,
-                "sum_error_signed_pct": error, "sum_error_pct": abs(error), "idd_ma": current * 1e3}
+                "full_scale_a_pc": line[0][2] * 1e12, "full_scale_b_pc": line[1][2] * 1e12,
+                "charge_reference_pc": reference * 1e12, "charge_sum_pc": sum(estimates) * 1e12,
+                "sum_error_signed_pct": error, "sum_error_pct": abs(error),
+                "window_error_pct_fs": max(abs(value) for value in window_errors), "idd_ma": current * 1e3}
     return figures
 
 
+def measure(folder):
+    share = read_measure(read_log(folder), "calibration_share")[0]
+    return analyse(read_table(folder / "proof.dat", COLUMNS + ["i(vsupply)"]), supply(), share)
+
+
 def main():
-    return post("proof", lambda folder: analyse(read_table(folder / "proof.dat", COLUMNS + ["i(vsupply)"]), supply()))
+    return post("proof", measure)
 
 
 if __name__ == "__main__":

@@ -84,15 +84,17 @@ class Subchannel:
         self.table["v(out)"][settled] = value
 
 
-def constant_then_pulse(stops, low=20e-6, high=200e-6, peak=500e-6, pulse_start=None):
-    pulse_start = pulse_start if pulse_start is not None else FIRST_EDGE + (stops[2] - 4) * PERIOD + 3e-9
+def zero_level_then_pulse(stops, level=200e-6, peak=500e-6):
+    """Zero input for the first four held windows of the first acquisition, a level for its last four, then a pulse."""
+    level_start = FIRST_EDGE + (stops[0] - 4) * PERIOD + 3e-9
+    level_end = FIRST_EDGE + stops[0] * PERIOD + 5e-9
+    pulse_start = FIRST_EDGE + (stops[1] - 4) * PERIOD + 3e-9
 
     def current(time):
-        first = time < FIRST_EDGE + stops[0] * PERIOD
-        second = (~first) & (time < FIRST_EDGE + stops[1] * PERIOD)
+        on = (time >= level_start) & (time < level_end)
         x = np.maximum(time - pulse_start, 0) * 1e9
         shape = (0.82 / 2.6 * (np.exp(-x / 3.6) - np.exp(-x)) + 0.12 / 31 * (np.exp(-x / 32) - np.exp(-x))
                  + 0.06 / 269 * (np.exp(-x / 270) - np.exp(-x))) / 0.142364
-        return np.where(first, low, np.where(second, high, peak * shape))
+        return np.where(on, level, 0.0) + peak * shape
 
     return current

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from measure import inl
+from measure.waves import MeasureError
 from tests.subchannel_waves import VDD, Subchannel
 
 STOPS = [20, 50, 80]
@@ -77,3 +78,9 @@ def test_summing_node_before_the_sequencer_runs_is_left_out():
     run.table["v(xdut.xs.make_b)"][start] = VDD
     run.table["v(xdut.sum_b)"][start] = 0.55 + 0.2
     assert inl.analyse(run.table, VDD)["sum_excursion_mv"] < 1e-6
+
+
+def test_one_acquisition_is_too_few_points():
+    run = with_summing_nodes(Subchannel(STOPS[:1], pulses([100e-6])))
+    with pytest.raises(MeasureError, match="fewer than 8"):
+        inl.analyse(run.table, VDD)

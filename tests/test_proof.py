@@ -4,36 +4,48 @@ import pytest
 from measure import proof
 from measure.readout import COLUMNS
 from measure.waves import MeasureError, read_table
-from tests.subchannel_waves import CELLS, VDD, Subchannel, constant_then_pulse
+from tests.subchannel_waves import CELLS, PERIOD, VDD, Subchannel, zero_level_then_pulse
 
-STOPS = [20, 50, 80]
+STOPS = [20, 50]
+LEVEL = 200e-6  # source current of the calibration level
+SHARE = 0.5  # the level's part of full scale
 
 
-def ideal():
-    return Subchannel(STOPS, constant_then_pulse(STOPS))
+def ideal(**options):
+    return Subchannel(STOPS, zero_level_then_pulse(STOPS, level=LEVEL, **options))
+
+
+def pulse_reads(run):
+    return [(stop, slot, cell, tracked, value) for stop, slot, cell, tracked, value in run.reads if stop == STOPS[1]]
 
 
 def scale_pulse(run, factor):
     """Scale the pulse acquisition's samples about their pedestals."""
-    for stop, slot, cell, tracked, value in run.reads:
-        if stop == STOPS[2]:
-            side = cell % 2
-            run.set_read(stop, slot, run.pedestal[side] + factor * (value - run.pedestal[side]))
+    for stop, slot, cell, tracked, value in pulse_reads(run):
+        side = cell % 2
+        run.set_read(stop, slot, run.pedestal[side] + factor * (value - run.pedestal[side]))
 
 
 def test_ideal_channel_sums_to_the_source_charge():
-    figures = proof.analyse(ideal().table, VDD)
+    figures = proof.analyse(ideal().table, VDD, SHARE)
     assert abs(figures["sum_error_signed_pct"]) < 0.01
+    assert figures["window_error_pct_fs"] < 0.01
     assert figures["gain_a_v_per_pc"] == pytest.approx(0.05, rel=1e-3)
     assert figures["gain_b_v_per_pc"] == pytest.approx(0.051, rel=1e-3)
-    assert figures["pedestal_b_v"] == pytest.approx(0.72, abs=1e-4)
+    assert figures["pedestal_a_v"] == pytest.approx(0.70, abs=1e-6)
+    assert figures["pedestal_b_v"] == pytest.approx(0.72, abs=1e-6)
     assert figures["idd_ma"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_full_scale_is_the_level_over_its_share():
+    figures = proof.analyse(ideal().table, VDD, SHARE)
+    assert figures["full_scale_a_pc"] == pytest.approx(LEVEL * PERIOD / SHARE * 1e12, rel=2e-3)
 
 
 def test_one_percent_high_reads_as_plus_one():
     run = ideal()
     scale_pulse(run, 1.01)
-    figures = proof.analyse(run.table, VDD)
+    figures = proof.analyse(run.table, VDD, SHARE)
     assert figures["sum_error_signed_pct"] == pytest.approx(1.0, abs=0.01)
     assert figures["sum_error_pct"] == pytest.approx(1.0, abs=0.01)
 
@@ -41,24 +53,58 @@ def test_one_percent_high_reads_as_plus_one():
 def test_two_percent_low_reads_as_minus_two():
     run = ideal()
     scale_pulse(run, 0.98)
-    figures = proof.analyse(run.table, VDD)
+    figures = proof.analyse(run.table, VDD, SHARE)
     assert figures["sum_error_signed_pct"] == pytest.approx(-2.0, abs=0.01)
     assert figures["sum_error_pct"] == pytest.approx(2.0, abs=0.01)
 
 
+@pytest.mark.parametrize("slot, offset", [(1, 0.004), (6, -0.003)])
+def test_one_window_off_shows_in_percent_of_full_scale(slot, offset):
+    # Full scale at the output is the gain times the level's charge over its
+    # share, so an offset of 0.4 % of it reads as 0.4 % FS.
+    run = ideal()
+    stop, slot, cell, tracked, value = pulse_reads(run)[slot]
+    full_scale = run.gain[cell % 2] * LEVEL * PERIOD / SHARE
+    run.set_read(stop, slot, value + offset * full_scale)
+    figures = proof.analyse(run.table, VDD, SHARE)
+    assert figures[f"window_error_{slot}_pct_fs"] == pytest.approx(100 * offset, rel=0.01)
+    assert figures["window_error_pct_fs"] == pytest.approx(100 * abs(offset), rel=0.01)
+
+
+def test_pedestal_comes_from_the_zero_windows_only():
+    run = ideal()
+    for stop, slot, cell, tracked, value in run.reads:
+        if stop == STOPS[0] and cell % 2 == 0 and run.window_charge(tracked) > 0:
+            run.set_read(stop, slot, value + 0.01)
+    figures = proof.analyse(run.table, VDD, SHARE)
+    assert figures["pedestal_a_v"] == pytest.approx(0.70, abs=1e-6)
+    assert figures["gain_a_v_per_pc"] == pytest.approx(0.05 + 0.01 / (LEVEL * PERIOD * 1e12), rel=1e-3)
+
+
 def test_samples_are_taken_late_in_valid():
     run = ideal()
-    figures = proof.analyse(run.table, VDD)
-    pulse = [value for stop, slot, cell, tracked, value in run.reads if stop == STOPS[2]]
+    figures = proof.analyse(run.table, VDD, SHARE)
+    pulse = [value for stop, slot, cell, tracked, value in pulse_reads(run)]
     assert [figures[f"held_{number}"] for number in range(CELLS)] == pytest.approx(pulse, abs=1e-9)
 
 
 def test_reference_is_the_held_span_only():
     run = ideal()
-    figures = proof.analyse(run.table, VDD)
-    held = [tracked for stop, slot, cell, tracked, value in run.reads if stop == STOPS[2]]
-    expected = sum(run.window_charge(period) for period in held)
+    figures = proof.analyse(run.table, VDD, SHARE)
+    expected = sum(run.window_charge(tracked) for stop, slot, cell, tracked, value in pulse_reads(run))
     assert figures["charge_reference_pc"] == pytest.approx(expected * 1e12, rel=1e-4)
+
+
+def test_calibration_without_zero_windows_fails():
+    run = Subchannel(STOPS, lambda time: zero_level_then_pulse(STOPS, level=LEVEL)(time) + 1e-5)
+    with pytest.raises(MeasureError, match="neither at zero input nor at the level"):
+        proof.analyse(run.table, VDD, SHARE)
+
+
+@pytest.mark.parametrize("share", [0, -0.5, 1.5])
+def test_share_outside_full_scale_fails(share):
+    with pytest.raises(MeasureError, match="of full scale"):
+        proof.analyse(ideal().table, VDD, share)
 
 
 def test_sel_toggling_twice_in_a_period_gives_no_value():
@@ -67,20 +113,20 @@ def test_sel_toggling_twice_in_a_period_gives_no_value():
     glitch = (time > run.edges[30] + 5e-9) & (time < run.edges[30] + 6e-9)
     run.table["v(sel)"][glitch] = VDD - run.table["v(sel)"][glitch]
     with pytest.raises(MeasureError, match="sel toggles 3 times"):
-        proof.analyse(run.table, VDD)
+        proof.analyse(run.table, VDD, SHARE)
 
 
 def test_two_read_strobes_at_once_fail():
     run = ideal()
     run.table["v(rd3)"] = np.maximum(run.table["v(rd3)"], run.table["v(rd4)"])
     with pytest.raises(MeasureError, match="read strobes"):
-        proof.analyse(run.table, VDD)
+        proof.analyse(run.table, VDD, SHARE)
 
 
 def test_missing_acquisition_fails():
-    run = Subchannel(STOPS[:2], constant_then_pulse(STOPS + [110]))
-    with pytest.raises(MeasureError, match="2 acquisitions"):
-        proof.analyse(run.table, VDD)
+    run = Subchannel(STOPS[:1], zero_level_then_pulse(STOPS, level=LEVEL))
+    with pytest.raises(MeasureError, match="1 acquisitions"):
+        proof.analyse(run.table, VDD, SHARE)
 
 
 def write(table, path, garble=None):
@@ -111,7 +157,25 @@ def test_missing_file_fails(tmp_path):
         read_table(tmp_path / "proof.dat", COLUMNS)
 
 
+def test_post_fails_without_its_log(tmp_path, monkeypatch, capsys):
+    write(ideal().table, tmp_path / "proof.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert proof.main() == 1
+    assert "run.log is missing" in capsys.readouterr().err
+
+
+def test_post_fails_without_the_calibration_share(tmp_path, monkeypatch, capsys):
+    write(ideal().table, tmp_path / "proof.dat")
+    (tmp_path / "run.log").write_text("calibration_share = failed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert proof.main() == 1
+    assert "calibration_share reads 'failed'" in capsys.readouterr().err
+
+
 def test_post_fails_without_its_file(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("calibration_share = 6.00000e-01\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert proof.main() == 1
@@ -120,6 +184,7 @@ def test_post_fails_without_its_file(tmp_path, monkeypatch, capsys):
 
 def test_post_fails_without_a_supply(tmp_path, monkeypatch, capsys):
     write(ideal().table, tmp_path / "proof.dat")
+    (tmp_path / "run.log").write_text("calibration_share = 6.00000e-01\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "")
     assert proof.main() == 1
