@@ -151,7 +151,8 @@ def test_operating_point_by_source_stepping_is_accepted():
     [*GOOD, "Error: measure  held_b_high  find(AT) : out of interval\n"],
     [*GOOD, "run simulation(s) aborted\n"],
     [*GOOD, "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n"],
-], ids=["missing", "failed", "garbled", "nan", "twice", "error", "aborted", "timestep"])
+    ["Warning: source stepping failed\n", "Note: Transient op started\n", *GOOD],
+], ids=["missing", "failed", "garbled", "nan", "twice", "error", "aborted", "timestep", "transient op"])
 def test_bad_measures_fail(lines):
     with pytest.raises(TrimError):
         held_from(lines)

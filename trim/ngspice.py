@@ -11,8 +11,12 @@ TRIM_BITS = 5
 
 # An operating point that needs source stepping after gmin stepping failed
 # still converges, so only these words and a line opening with "error" void
-# a run. A hung ngspice is ended by the bench's own time limit.
-FAILURES = ("simulation(s) aborted", "timestep too small", "iteration limit", "failed!", "= failed")
+# a run. When source stepping fails too, ngspice runs a short transient and
+# takes its end as the operating point, which leaves vsh's 20 us filter far
+# from its level, so that fallback voids a run as well. A hung ngspice is
+# ended by the bench's own time limit.
+FAILURES = ("simulation(s) aborted", "timestep too small", "iteration limit", "failed!", "= failed",
+            "source stepping failed", "transient op started")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?")
 SUFFIXES = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
             ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
