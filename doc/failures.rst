@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while designing the sub-channel, with its cause and the fix
-that is in the design now. All were seen in schematic simulation.
+that is in the design now. The layout ones were seen in extraction and LVS,
+the others in schematic simulation.
 
 OTA
 ---
@@ -60,6 +61,15 @@ Switches
   Each make signal now has a predriver and an 8 um driver, and the overlap is
   about three inverter delays.
 
+- The read NMOS was 0.6 um wide, about 4 kOhm into the follower's gate and
+  the bus. At ss, 1.62 V and 70 C out was still 0.82 mV short of its settled
+  value at the digitizer's instant. It is 2.4 um wide now, and the same case
+  reads 0.08 mV.
+- The first over-range clamp was a regular-Vt PMOS with its gate on vss,
+  straight from each integrator output to vss. Its square-law knee drew
+  16 uA at 1.05 V at ff_hot and took the OTA's DC gain there from 65 to
+  58 dB. The clamp now senses with a small PMOS in weak inversion, whose
+  current in 20 kOhm turns on an NMOS sink, and the gain at 1.05 V is 67 dB.
 - pfet_01v8_lvt below 0.35 um long has no model, and ngspice stops with
   "could not find a valid modelname". Every LVT PMOS is at least 0.35 um.
 - The ready outputs first followed the make signal itself, so a cell would
@@ -79,8 +89,51 @@ Sample and hold, and buffer
 - The first follower (40/0.35) with a 60/1 source had a gain of 0.90 and
   0.2 % FS of nonlinearity at ff_hot, and its source left saturation at
   ss_cold with the bus at 0.56 V. They are 120/0.7 and 480/1.
+- At each tracking start the boost capacitor's bottom plate was let go by
+  the same signal that started the boost, so the charge that the boosted
+  gate took pulled both plates down until n+ junctions clamped them at
+  -0.42 V. The pull-down of the bottom plate now follows gate_down, so it
+  lets go only once the gate is up, and it is 3 um wide.
 - A subcircuit parameter named `ln` clashes with ngspice's logarithm, so every
   run failed. The parameters have whole names.
+
+Over-range stress
+-----------------
+
+An over-range window drove the integrator output to vdd, so the boosted gate
+of a tracking cell reached 3.64 V at ff_hot. The over-range bench prints the
+largest gate-source, gate-drain or drain-source voltage of any S&H device,
+against 1.98 V. Three attempts were recorded at ff_hot.
+
+1. A clamp on each integrator output, near 1.4 V. The worst device voltage
+   fell from 2.61 to 2.39 V, now at each tracking start within range too.
+2. The boost capacitor's bottom plate held on vss until the gate is up. The
+   worst voltage fell to 2.24 V and the worst junction forward bias from
+   0.47 to 0.24 V.
+3. A 3 um bottom-plate pull-down and a slower rise of the bottom-plate share
+   signal. The worst voltage fell to 2.18 V.
+
+What is left is of two kinds. The S&H's deliberately slow timing gates
+(the bottom-plate and release inverters with long devices) are pushed up to
+0.2 V above vdd by their fast inputs before they switch. At ss_cold a cell
+that tracked a clamped output sees 2.14 V across its gate cascode while the
+gate is pulled down. The row stays pending with its best figure of 2.18 V.
+
+Layout
+------
+
+- The first extraction of the integrator core gave 0.18 % of A/B mismatch.
+  Nearly all of it was coupling from B's 16-unit node to the nodes of the
+  banks that are off, through metal 5 buses side by side and crossing each
+  other's links, and unequal crossings of the out strips. The bus order,
+  the buses' place in the gaps, the switch order and a jog in the sum buses
+  bring it to 0.024 % at tt.
+- In the OTA the metal link between the two grounded guard rings stopped
+  short of both rings' contacts, so the second stage's ground reached its
+  port only through the substrate, which LVS refused.
+- LVS refuses the estimated wire capacitors of a drawn block as ideal
+  elements. The OTA and the integrator core carry none now, and the pair
+  keeps only the wire loads of the nets between them.
 
 Benches
 -------

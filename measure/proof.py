@@ -5,16 +5,12 @@ import numpy as np
 from measure.readout import COLUMNS, held_reads, source_current
 from measure.waves import MeasureError, integral, post, read_log, read_measure, read_table, supply
 
-ZERO_SHARE = 0.005  # a calibration window below this share of the largest is a zero-input window
+ZERO_SHARE = 0.05  # a calibration window below this share of the largest is a zero-input window
 LEVEL_SHARE = 0.5  # and one above this share is a level window
 
 
-def calibrate(reads, share):
-    """Pedestal at zero input, gain at the known level, and the full-scale charge, of one integrator.
-
-    share is the level's part of full scale, so the largest level window,
-    which the level fills from end to end, also gives the charge of a
-    full-scale window."""
+def classify(reads):
+    """The zero-input and the level windows of a calibration, and nothing else."""
     largest = max(abs(read.charge) for read in reads)
     zero = [read for read in reads if abs(read.charge) < ZERO_SHARE * largest]
     level = [read for read in reads if read.charge > LEVEL_SHARE * largest]
@@ -22,8 +18,33 @@ def calibrate(reads, share):
         raise MeasureError("a calibration window is neither at zero input nor at the level")
     if not zero or not level:
         raise MeasureError(f"the calibration holds {len(zero)} zero-input and {len(level)} level windows")
+    return zero, level
+
+
+def quiescent_current(reads):
+    """Source current at zero input, from the calibration's zero-input windows.
+
+    The summing nodes sit a little off the source's level, so a small steady
+    current flows even at zero input. It is no part of any pulse, and a zero
+    input calibration takes it into the pedestal, so every charge below is
+    counted from it."""
+    zero, _ = classify(reads)
+    return sum(read.charge for read in zero) / sum(read.end - read.start for read in zero)
+
+
+def signal(read, current):
+    return read.charge - current * (read.end - read.start)
+
+
+def calibrate(reads, share, current):
+    """Pedestal at zero input, gain at the known level, and the full-scale charge, of one integrator.
+
+    share is the level's part of full scale, so the largest level window,
+    which the level fills from end to end, also gives the charge of a
+    full-scale window."""
+    zero, level = classify(reads)
     pedestal = float(np.mean([read.value for read in zero]))
-    charges = np.array([read.charge for read in level])
+    charges = np.array([signal(read, current) for read in level])
     gain = float(np.sum(charges * (np.array([read.value for read in level]) - pedestal)) / np.sum(charges ** 2))
     if gain <= 0:
         raise MeasureError(f"the gain is {gain:.3g} V/C, so a sign is wrong")
@@ -40,12 +61,15 @@ def analyse(table, vdd, share):
 
     # calibration
     calibration, pulse = groups
-    line = {side: calibrate([read for read in calibration if read.cell % 2 == side], share) for side in (0, 1)}
+    current = quiescent_current(calibration)
+    line = {side: calibrate([read for read in calibration if read.cell % 2 == side], share, current) for side in (0, 1)}
 
     # pulse
     estimates = [(read.value - line[read.cell % 2][0]) / line[read.cell % 2][1] for read in pulse]
-    window_errors = [100 * (estimate - read.charge) / line[read.cell % 2][2] for estimate, read in zip(estimates, pulse)]
-    reference = integral(time, source_current(table), min(read.start for read in pulse), max(read.end for read in pulse))
+    window_errors = [100 * (estimate - signal(read, current)) / line[read.cell % 2][2]
+                     for estimate, read in zip(estimates, pulse)]
+    start, end = min(read.start for read in pulse), max(read.end for read in pulse)
+    reference = integral(time, source_current(table), start, end) - current * (end - start)
     if reference <= 0:
         raise MeasureError("the proof pulse drew no charge")
     error = 100 * (sum(estimates) / reference - 1)
@@ -53,17 +77,18 @@ def analyse(table, vdd, share):
     # supply over the pulse acquisition and its read-out
     supply = -table["i(vsupply)"]
     begin, finish = calibration[-1].time, pulse[-1].time
-    current = integral(time, supply, begin, finish) / (finish - begin)
+    supply_current = integral(time, supply, begin, finish) / (finish - begin)
 
     figures = {f"held_{number}": read.value for number, read in enumerate(pulse)}
-    figures |= {f"charge_{number}_pc": read.charge * 1e12 for number, read in enumerate(pulse)}
+    figures |= {f"charge_{number}_pc": signal(read, current) * 1e12 for number, read in enumerate(pulse)}
     figures |= {f"window_error_{number}_pct_fs": value for number, value in enumerate(window_errors)}
     figures |= {"gain_a_v_per_pc": line[0][1] * 1e-12, "gain_b_v_per_pc": line[1][1] * 1e-12,
                 "pedestal_a_v": line[0][0], "pedestal_b_v": line[1][0],
                 "full_scale_a_pc": line[0][2] * 1e12, "full_scale_b_pc": line[1][2] * 1e12,
+                "quiescent_source_ua": current * 1e6,
                 "charge_reference_pc": reference * 1e12, "charge_sum_pc": sum(estimates) * 1e12,
                 "sum_error_signed_pct": error, "sum_error_pct": abs(error),
-                "window_error_pct_fs": max(abs(value) for value in window_errors), "idd_ma": current * 1e3}
+                "window_error_pct_fs": max(abs(value) for value in window_errors), "idd_ma": supply_current * 1e3}
     return figures
 
 

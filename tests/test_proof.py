@@ -96,7 +96,7 @@ def test_reference_is_the_held_span_only():
 
 
 def test_calibration_without_zero_windows_fails():
-    run = Subchannel(STOPS, lambda time: zero_level_then_pulse(STOPS, level=LEVEL)(time) + 1e-5)
+    run = Subchannel(STOPS, lambda time: zero_level_then_pulse(STOPS, level=LEVEL)(time) + 2e-5)
     with pytest.raises(MeasureError, match="neither at zero input nor at the level"):
         proof.analyse(run.table, VDD, SHARE)
 
@@ -189,3 +189,24 @@ def test_post_fails_without_a_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "")
     assert proof.main() == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("offset", [0.3e-6, -0.5e-6])
+def test_steady_source_current_is_no_part_of_the_pulse(offset):
+    # A summing node off the source's level draws a steady current at zero
+    # input. The zero-input calibration takes it into the pedestal, and the
+    # reference leaves it out, so the sum still matches.
+    run = Subchannel(STOPS, lambda time: zero_level_then_pulse(STOPS, level=LEVEL)(time) + offset)
+    figures = proof.analyse(run.table, VDD, SHARE)
+    assert figures["quiescent_source_ua"] == pytest.approx(offset * 1e6, rel=1e-3)
+    assert abs(figures["sum_error_signed_pct"]) < 0.01
+    assert figures["window_error_pct_fs"] < 0.01
+
+
+def test_steady_current_counted_as_signal_would_show():
+    run = Subchannel(STOPS, lambda time: zero_level_then_pulse(STOPS, level=LEVEL)(time) + 0.5e-6)
+    figures = proof.analyse(run.table, VDD, SHARE)
+    span_charge = 0.5e-6 * 8 * PERIOD
+    assert figures["charge_reference_pc"] == pytest.approx(
+        sum(run.window_charge(tracked) for stop, slot, cell, tracked, value in pulse_reads(run)) * 1e12 - span_charge * 1e12,
+        rel=1e-3)
