@@ -157,38 +157,21 @@ def test_missing_file_fails(tmp_path):
         read_table(tmp_path / "proof.dat", COLUMNS)
 
 
-def test_post_fails_without_its_log(tmp_path, monkeypatch, capsys):
-    write(ideal().table, tmp_path / "proof.dat")
+@pytest.mark.parametrize("data, log, supply, says", [
+    (True, None, "1.8", "run.log is missing"),
+    (True, "calibration_share = failed\n", "1.8", "calibration_share reads 'failed'"),
+    (False, "calibration_share = 6.00000e-01\n", "1.8", "proof.dat is missing"),
+    (True, "calibration_share = 6.00000e-01\n", "", "SIGNOFF_VDD"),
+], ids=["no log", "failed share", "no data", "no supply"])
+def test_post_fails_on_missing_input(tmp_path, monkeypatch, capsys, data, log, supply, says):
+    if data:
+        write(ideal().table, tmp_path / "proof.dat")
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_VDD", supply)
     assert proof.main() == 1
-    assert "run.log is missing" in capsys.readouterr().err
-
-
-def test_post_fails_without_the_calibration_share(tmp_path, monkeypatch, capsys):
-    write(ideal().table, tmp_path / "proof.dat")
-    (tmp_path / "run.log").write_text("calibration_share = failed\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert proof.main() == 1
-    assert "calibration_share reads 'failed'" in capsys.readouterr().err
-
-
-def test_post_fails_without_its_file(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text("calibration_share = 6.00000e-01\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert proof.main() == 1
-    assert "proof.dat is missing" in capsys.readouterr().err
-
-
-def test_post_fails_without_a_supply(tmp_path, monkeypatch, capsys):
-    write(ideal().table, tmp_path / "proof.dat")
-    (tmp_path / "run.log").write_text("calibration_share = 6.00000e-01\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "")
-    assert proof.main() == 1
-    assert "SIGNOFF_VDD" in capsys.readouterr().err
+    assert says in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("offset", [0.3e-6, -0.5e-6])
