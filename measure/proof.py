@@ -1,9 +1,11 @@
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from measure.readout import COLUMNS, held_reads, source_current
-from measure.waves import MeasureError, integral, post, read_log, read_measure, read_table, supply
+from measure.waves import NUMBER, MeasureError, integral, post, read_log, read_measure, read_table, supply
 
 ZERO_SHARE = 0.05  # a calibration window below this share of the largest is a zero-input window
 LEVEL_SHARE = 0.5  # and one above this share is a level window
@@ -52,6 +54,11 @@ def calibrate(reads, share, current):
 
 
 def analyse(table, vdd, share):
+    return figures_of(evaluate(table, vdd, share))
+
+
+def evaluate(table, vdd, share):
+    """The calibration lines and the pulse's reads, estimates and errors."""
     time = table["time"]
     if not 0 < share <= 1:
         raise MeasureError(f"the calibration level is {share} of full scale")
@@ -78,7 +85,14 @@ def analyse(table, vdd, share):
     supply = -table["i(vsupply)"]
     begin, finish = calibration[-1].time, pulse[-1].time
     supply_current = integral(time, supply, begin, finish) / (finish - begin)
+    return dict(pulse=pulse, line=line, current=current, estimates=estimates, window_errors=window_errors,
+                reference=reference, error=error, supply_current=supply_current)
 
+
+def figures_of(result):
+    pulse, line, current, estimates = result["pulse"], result["line"], result["current"], result["estimates"]
+    window_errors, reference, error = result["window_errors"], result["reference"], result["error"]
+    supply_current = result["supply_current"]
     figures = {f"held_{number}": read.value for number, read in enumerate(pulse)}
     figures |= {f"charge_{number}_pc": signal(read, current) * 1e12 for number, read in enumerate(pulse)}
     figures |= {f"window_error_{number}_pct_fs": value for number, value in enumerate(window_errors)}
@@ -92,14 +106,52 @@ def analyse(table, vdd, share):
     return figures
 
 
-def measure(folder):
+def report(result):
+    """Each held window against its charge, both in % of its integrator's full scale, and the sum."""
+    lines = ["window  cell  integrator  charge % FS  held % FS  error % FS"]
+    for number, (read, estimate, window_error) in enumerate(zip(result["pulse"], result["estimates"],
+                                                                  result["window_errors"])):
+        full_scale = result["line"][read.cell % 2][2]
+        charge = 100 * signal(read, result["current"]) / full_scale
+        lines.append(f"{number:>6}  {read.cell:>4}  {'AB'[read.cell % 2]:>10}  {charge:>11.3f}  "
+                     f"{100 * estimate / full_scale:>9.3f}  {window_error:>10.3f}")
+    total = sum(result["estimates"])
+    lines.append(f"held samples sum to {total * 1e12:.4f} pC against {result['reference'] * 1e12:.4f} pC "
+                 f"from the source, an error of {result['error']:+.3f} %")
+    return "\n".join(lines)
+
+
+def deck_supply(folder):
+    """The supply that a finished run's deck was given, for a table read outside signoff."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck} is missing")
+    found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", deck.read_text(errors="replace"))
+    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise MeasureError(f"{deck} does not set vdd once as a number")
+    return float(found[0])
+
+
+def measure(folder, vdd=None, evaluated=False):
     share = read_measure(read_log(folder), "calibration_share")[0]
-    return analyse(read_table(folder / "proof.dat", COLUMNS + ["i(vsupply)"]), supply(), share)
+    result = evaluate(read_table(folder / "proof.dat", COLUMNS + ["i(vsupply)"]), vdd or supply(), share)
+    return result if evaluated else figures_of(result)
 
 
-def main():
-    return post("proof", measure)
+def main(arguments):
+    if not arguments:
+        return post("proof", measure)
+    if len(arguments) != 2 or arguments[0] != "--table":
+        print("usage: python3 -m measure.proof [--table RUN_FOLDER]", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(arguments[1])
+        print(report(measure(folder, deck_supply(folder), evaluated=True)))
+    except MeasureError as error:
+        print(f"proof: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -129,10 +129,10 @@ def test_missing_acquisition_fails():
         proof.analyse(run.table, VDD, SHARE)
 
 
-def write(table, path, garble=None):
+def write(table, path, garble=None, rows=400):
     names = list(table)
-    rows = np.column_stack([table[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows[:400]) + "\n"
+    data = np.column_stack([table[name] for name in names])[:rows]
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in data) + "\n"
     if garble:
         text = text.replace(*garble, 1)
     path.write_text(text)
@@ -170,7 +170,7 @@ def test_post_fails_on_missing_input(tmp_path, monkeypatch, capsys, data, log, s
         (tmp_path / "run.log").write_text(log)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", supply)
-    assert proof.main() == 1
+    assert proof.main([]) == 1
     assert says in capsys.readouterr().err
 
 
@@ -193,3 +193,44 @@ def test_steady_current_counted_as_signal_would_show():
     assert figures["charge_reference_pc"] == pytest.approx(
         sum(run.window_charge(tracked) for stop, slot, cell, tracked, value in pulse_reads(run)) * 1e12 - span_charge * 1e12,
         rel=1e-3)
+
+
+def run_folder(tmp_path, run, deck=f".param vdd={VDD}\n"):
+    write(run.table, tmp_path / "proof.dat", rows=None)
+    (tmp_path / "run.log").write_text(f"calibration_share = {SHARE}\n")
+    if deck is not None:
+        (tmp_path / "run.sp").write_text(f"proof\n{deck}.end\n")
+    return tmp_path
+
+
+def test_table_gives_each_window_and_the_sum(tmp_path, capsys):
+    # Window 2 reads 0.4 % FS high, so the pulse sums high by its charge's
+    # share of the whole: 0.4 % FS of full scale against the pulse's charge.
+    run = ideal()
+    stop, slot, cell, tracked, value = pulse_reads(run)[2]
+    full_scale = run.gain[cell % 2] * LEVEL * PERIOD / SHARE
+    run.set_read(stop, slot, value + 0.004 * full_scale)
+    assert proof.main(["--table", str(run_folder(tmp_path, run))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["window", "cell", "integrator", "charge", "%", "FS", "held", "%", "FS", "error", "%", "FS"]
+    rows = [line.split() for line in lines[1:9]]
+    assert [float(row[5]) for row in rows] == pytest.approx([0, 0, 0.4, 0, 0, 0, 0, 0], abs=0.005)
+    assert float(rows[2][4]) - float(rows[2][3]) == pytest.approx(0.4, abs=0.005)
+    figures = proof.analyse(run.table, VDD, SHARE)
+    assert f"{figures['sum_error_signed_pct']:+.3f} %" in lines[9]
+    assert figures["sum_error_signed_pct"] > 0
+
+
+@pytest.mark.parametrize("deck, says", [
+    (None, "run.sp is missing"),
+    (".param vdd=high\n", "does not set vdd once"),
+    (f".param vdd={VDD}\n.param vdd=1.62\n", "does not set vdd once"),
+], ids=["no deck", "garbled supply", "two supplies"])
+def test_table_fails_without_the_deck_supply(tmp_path, capsys, deck, says):
+    assert proof.main(["--table", str(run_folder(tmp_path, ideal(), deck))]) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_table_takes_one_folder():
+    assert proof.main(["--table"]) == 2
+    assert proof.main(["--tables", "a"]) == 2
