@@ -1,13 +1,27 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := ota integrator_core
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl rtl-test layout test sim check clean
+.PHONY: all rtl rtl-test layout venv test sim check clean
 
-all: rtl layout
+all: rtl layout venv
+
+# PYTHON
+# The benches' measurements, the trim and the model run in a venv of their
+# own, because the machine's python3 may lack pytest. Every recipe below finds
+# that venv's python3 first on its PATH, so signoff's post scripts use it too.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet numpy pytest
+
+venv: $(PYTHON)
 
 # SEQUENCER
 build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
@@ -37,16 +51,18 @@ build/mag/%.mag build/gds/%.gds: layout/%.tcl
 layout: $(foreach cell,$(LAYOUT_CELLS),build/mag/$(cell).mag)
 
 # TESTS
-test: rtl-test
+test: rtl-test $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-# The proof pulse at typical, through the whole sub-channel and the sequencer.
-sim: rtl
-	$(SIGNOFF) sim signoff/subchannel.toml proof --corner tt
+# The proof pulse at typical, through the whole sub-channel and the sequencer,
+# and a table of its held samples against their windows' charges.
+sim: rtl layout $(PYTHON)
+	$(SIGNOFF) sim signoff/subchannel.toml proof --corner tt --out build/sim > build/sim.log || { tail -n 20 build/sim.log; exit 1; }
+	$(PYTHON) -m measure.proof --table build/sim/spec/proof/tt
 
 # SIGN-OFF
-check: rtl layout test
+check: rtl layout $(PYTHON) test
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
 	@for config in $(CONFIGS); do \
