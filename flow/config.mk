@@ -12,10 +12,14 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/sequencer.sv
 export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
 
 # CORNERS
-# The stock flow repairs one corner unless it is given both.
-export CORNERS = slow fast
+# The stock flow repairs one corner unless it is given each of them. Slow
+# and hot is in the repair as well as in the final timing, since some cells
+# are slower at ss 100 C than at ss -40 C, and a third corner adds little to
+# a flow of a few hundred cells.
+export CORNERS = slow fast slow_hot
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_HOT_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 
 # SYNTHESIS
 # ABC's target in ps, which the stock flow would otherwise pick out of the

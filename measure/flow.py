@@ -11,7 +11,13 @@ from measure.waves import MeasureError, print_figures
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = "sequencer"
 STAGE = Path("sky130hd") / DESIGN / "base"
-CORNERS = ("slow", "fast")
+# The kit's Liberty condition of each corner in flow/config.mk, which the
+# rows name, so that a corner given another file fails.
+CORNERS = {
+    "slow": "ss_n40C_1v60",
+    "fast": "ff_n40C_1v95",
+    "slow_hot": "ss_100C_1v60",
+}
 
 # Setup and hold misses are counted here as well as in the slack figures.
 FINISH_COUNTS = (
@@ -92,6 +98,9 @@ def liberty_by_corner(text):
     missing = [corner for corner in CORNERS if corner not in libraries]
     if missing:
         raise MeasureError(f"the final step read no Liberty for the corners {', '.join(missing)}")
+    for corner, condition in CORNERS.items():
+        if not all(Path(path).name.endswith(f"__{condition}.lib") for path in libraries[corner]):
+            raise MeasureError(f"the {corner} corner read {', '.join(libraries[corner])}, not {condition}")
     return libraries
 
 
@@ -124,8 +133,8 @@ def worst_over_corners(slacks):
 
 
 # ONE CORNER AT A TIME
-# With both corners in one session, 6_finish.rpt prints one worst setup slack
-# over both, and hold only as the worst path of each path group. Each corner
+# With every corner in one session, 6_finish.rpt prints one worst setup slack
+# over them all, and hold only as the worst path of each path group. Each corner
 # is timed again on its own for its worst setup and hold slack.
 def sta_script(libraries, results):
     lines = [f"read_liberty {{{path}}}" for path in libraries]
@@ -176,7 +185,11 @@ def read_figures(work, sta):
     # under the committed SDC and so with its derate.
     libraries = liberty_by_corner(read_report(logs / "6_report.log"))
     slacks = {corner: worst_slacks(sta(corner, libraries[corner])) for corner in CORNERS}
-    return {"violations": violations, **worst_over_corners(slacks)}
+    figures = {"violations": violations, **worst_over_corners(slacks)}
+    for corner in CORNERS:
+        figures[f"setup_slack_{corner}_ns"] = slacks[corner]["max"]
+        figures[f"hold_slack_{corner}_ns"] = slacks[corner]["min"]
+    return figures
 
 
 def measure(folder):

@@ -1,3 +1,4 @@
+import itertools
 import shutil
 from pathlib import Path
 
@@ -103,17 +104,27 @@ def test_garbled_finish_count_fails():
         flow.finish_counts(text)
 
 
+LIBRARIES = {
+    "slow": ["/kit/lib/cells__ss_n40C_1v60.lib"],
+    "fast": ["/kit/lib/cells__ff_n40C_1v95.lib"],
+    "slow_hot": ["/kit/lib/cells__ss_100C_1v60.lib"],
+}
+
+
 def test_liberty_is_read_for_each_corner():
-    libraries = flow.liberty_by_corner(case("flow_report.log"))
-    assert libraries == {
-        "slow": ["/kit/lib/cells__ss_n40C_1v60.lib"],
-        "fast": ["/kit/lib/cells__ff_n40C_1v95.lib"],
-    }
+    assert flow.liberty_by_corner(case("flow_report.log")) == LIBRARIES
 
 
-def test_missing_corner_liberty_fails():
-    text = "\n".join(line for line in case("flow_report.log").split("\n") if "-corner fast" not in line)
-    with pytest.raises(MeasureError, match="corners fast"):
+@pytest.mark.parametrize("corner", ["fast", "slow_hot"])
+def test_missing_corner_liberty_fails(corner):
+    text = "\n".join(line for line in case("flow_report.log").split("\n") if f"-corner {corner} " not in line)
+    with pytest.raises(MeasureError, match=f"corners {corner}$"):
+        flow.liberty_by_corner(text)
+
+
+def test_hot_corner_with_the_cold_liberty_fails():
+    text = case("flow_report.log").replace("cells__ss_100C_1v60.lib", "cells__ss_n40C_1v60.lib")
+    with pytest.raises(MeasureError, match="slow_hot corner read .*, not ss_100C_1v60"):
         flow.liberty_by_corner(text)
 
 
@@ -137,30 +148,63 @@ def test_garbled_slack_fails():
         flow.worst_slacks("worst slack max 0.88.74\nworst slack min 0.2521\n")
 
 
-@pytest.mark.parametrize("slow, fast", [
-    ({"max": 0.8874, "min": 0.9611}, {"max": 1.7064, "min": 0.2521}),
-    ({"max": 1.7064, "min": 0.2521}, {"max": 0.8874, "min": 0.9611}),
-])
-def test_worst_corner_is_taken_in_either_order(slow, fast):
-    worst = flow.worst_over_corners({"slow": slow, "fast": fast})
-    assert worst == {"setup_slack_ns": 0.8874, "hold_slack_ns": 0.2521}
+# Each corner in turn holds the worst setup, and another the worst hold.
+@pytest.mark.parametrize("slacks", list(itertools.permutations([
+    {"max": 0.8412, "min": 0.9307},
+    {"max": 1.7064, "min": 0.2521},
+    {"max": 0.8874, "min": 0.9611},
+])))
+def test_worst_corner_is_taken_in_any_order(slacks):
+    worst = flow.worst_over_corners(dict(zip(flow.CORNERS, slacks)))
+    assert worst == {"setup_slack_ns": 0.8412, "hold_slack_ns": 0.2521}
 
 
 def test_negative_slack_is_the_worst():
-    worst = flow.worst_over_corners({"slow": {"max": -0.3, "min": 0.5}, "fast": {"max": 0.2, "min": -0.04}})
+    worst = flow.worst_over_corners({"slow": {"max": -0.3, "min": 0.5}, "fast": {"max": 0.2, "min": -0.04},
+                                     "slow_hot": {"max": -0.1, "min": 0.6}})
     assert worst == {"setup_slack_ns": -0.3, "hold_slack_ns": -0.04}
 
 
-def test_missing_corner_slack_fails():
-    with pytest.raises(MeasureError, match="corners fast"):
-        flow.worst_over_corners({"slow": {"max": 0.8874, "min": 0.9611}})
+@pytest.mark.parametrize("missing", ["fast", "slow_hot"])
+def test_missing_corner_slack_fails(missing):
+    slacks = {"slow": {"max": 0.8874, "min": 0.9611}, "fast": {"max": 1.7064, "min": 0.2521},
+              "slow_hot": {"max": 0.8412, "min": 0.9307}}
+    del slacks[missing]
+    with pytest.raises(MeasureError, match=f"corners {missing}$"):
+        flow.worst_over_corners(slacks)
 
 
 # WHOLE READ-OUT
 def test_figures_of_a_finished_flow(tmp_path):
     figures = flow.read_figures(finished_flow(tmp_path), sta_logs)
     # 3 routing, 1 antenna net, 2 deck markers, 1 slew, 2 cap and 4 hold
-    assert figures == {"violations": 13, "setup_slack_ns": 0.8874, "hold_slack_ns": 0.2521}
+    assert figures == {
+        "violations": 13,
+        "setup_slack_ns": 0.8412,
+        "hold_slack_ns": 0.2521,
+        "setup_slack_slow_ns": 0.8874,
+        "hold_slack_slow_ns": 0.9611,
+        "setup_slack_fast_ns": 1.7064,
+        "hold_slack_fast_ns": 0.2521,
+        "setup_slack_slow_hot_ns": 0.8412,
+        "hold_slack_slow_hot_ns": 0.9307,
+    }
+
+
+def test_hot_corner_without_its_timing_fails(tmp_path):
+    def sta(corner, libraries):
+        return "" if corner == "slow_hot" else sta_logs(corner, libraries)
+
+    with pytest.raises(MeasureError, match="'worst slack max' 0 times"):
+        flow.read_figures(finished_flow(tmp_path), sta)
+
+
+def test_flow_without_the_hot_corner_fails(tmp_path):
+    folder = finished_flow(tmp_path)
+    log = folder / "logs" / flow.STAGE / "6_report.log"
+    log.write_text("\n".join(line for line in log.read_text().split("\n") if "slow_hot" not in line))
+    with pytest.raises(MeasureError, match="no Liberty for the corners slow_hot"):
+        flow.read_figures(folder, sta_logs)
 
 
 def test_sta_is_given_each_corners_liberty(tmp_path):
@@ -171,7 +215,7 @@ def test_sta_is_given_each_corners_liberty(tmp_path):
         return sta_logs(corner, libraries)
 
     flow.read_figures(finished_flow(tmp_path), sta)
-    assert asked == {"slow": ["/kit/lib/cells__ss_n40C_1v60.lib"], "fast": ["/kit/lib/cells__ff_n40C_1v95.lib"]}
+    assert asked == LIBRARIES
 
 
 @pytest.mark.parametrize("missing", ["reports/5_route_drc.rpt", "reports/6_finish.rpt",
