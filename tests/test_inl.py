@@ -43,12 +43,28 @@ def test_straight_channel_has_no_nonlinearity():
     assert figures["inl_pct_fs"] < 1e-4
 
 
-def test_square_law_gives_an_eighth_of_its_bend():
+def square_law_inl(charges, curve):
+    """Best-line INL in % FS of u + curve u^2, u = charge / largest, from the normal equations written out."""
+    u = [charge / max(charges) for charge in charges]
+    count, sum_u, sum_u2 = len(u), sum(u), sum(x ** 2 for x in u)
+    sum_u3 = sum(x ** 3 for x in u)
+    slope = (count * sum_u3 - sum_u * sum_u2) / (count * sum_u2 - sum_u ** 2)
+    offset = (sum_u2 - slope * sum_u) / count
+    worst = max(abs(x ** 2 - slope * x - offset) for x in u)
+    return 100 * curve * worst / (1 + curve * slope)
+
+
+def test_square_law_leaves_its_best_line_residual():
     run = with_summing_nodes(Subchannel(STOPS, pulses([100e-6, 300e-6, 500e-6])))
     bend(run, 1, 0.04)
     figures = inl.analyse(run.table, VDD)
     assert figures["inl_a_pct_fs"] < 1e-4
-    assert 0.3 < figures["inl_b_pct_fs"] < 1.0
+    # B holds ten windows near zero charge, one at a fifth of the largest and the largest
+    charges = [run.window_charge(tracked) for stop, slot, cell, tracked, value in run.reads if cell % 2 == 1]
+    assert len(charges) == 12
+    expected = square_law_inl(charges, 0.04)
+    assert expected == pytest.approx(0.5497, abs=1e-4)
+    assert figures["inl_b_pct_fs"] == pytest.approx(expected, rel=1e-4)
     assert figures["inl_pct_fs"] == figures["inl_b_pct_fs"]
 
 

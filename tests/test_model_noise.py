@@ -11,7 +11,6 @@ from model.noise import Conditions
 from model.signal import Pulse
 
 CASE = Path(__file__).parent / "cases" / "model_plausible.json"
-kT = 1.380649e-23 * 300.0
 
 
 def test_hold_ktc_at_300_k_and_1_pf():
@@ -24,9 +23,8 @@ def test_quantisation_is_a_step_over_root_twelve():
 
 
 def test_poisson_variance_is_the_count_times_one_photoelectron_squared():
-    volts_per_photoelectron = float(signal.window_charges(signal.REFERENCE, [0.0, 40e-9], energy_mev=0.5)[0]
-                                    / signal.C_INT / (signal.photoelectrons(0.5) * signal.REFERENCE.F(0.0, 40e-9)))
-    assert noise.k_OUT() == pytest.approx(volts_per_photoelectron, rel=1e-9)
+    # 0.5 V full scale over the 2 MeVee reference pulse's first window, 6000 pe times F(0, 40 ns) = 0.912563
+    assert noise.k_OUT() == pytest.approx(0.5 / (6000 * 0.912563), rel=1e-6)
     held = 1000 * noise.k_OUT()
     assert noise.poisson(held, spread=0.0) == pytest.approx(math.sqrt(1000) * noise.k_OUT(), rel=1e-12)
     assert noise.poisson(held, spread=0.5) == pytest.approx(math.sqrt(1000 * 1.25) * noise.k_OUT(), rel=1e-12)
@@ -41,14 +39,19 @@ def test_resistor_term_is_the_sheets_4_kt_over_c_times_t_over_tau():
 
 def test_ota_terms_from_a_white_density():
     sampled, continuous = noise.ota(3e-9, bandwidth_hz=1e8)
-    RN = 9e-18 / (4 * kT)
-    assert continuous == pytest.approx(3e-9 * 1e4, rel=1e-12)
-    assert sampled == pytest.approx(noise.resistor() * math.sqrt(RN / 1e3), rel=1e-12)
+    # 3 nV/sqrt(Hz) over 100 MHz
+    assert continuous * 1e6 == pytest.approx(30.0, rel=1e-9)
+    # the sheet's 4 kT/C T/(R C) RN/R, where kT cancels: e sqrt(T)/(R C) = 3e-9 x 2e-4 / 4.15e-9
+    assert sampled * 1e6 == pytest.approx(144.578, abs=0.001)
 
 
-def test_ota_sweep_of_a_flat_density_matches_the_figure():
-    frequency = np.linspace(0.0, 1e8, 101)
-    assert noise.ota(np.full(101, 3e-9), frequency_hz=frequency) == pytest.approx(noise.ota(3e-9, bandwidth_hz=1e8))
+def test_ota_sweep_of_a_flat_density_gives_the_white_figures():
+    frequency = np.linspace(1e6, 2.6e7, 101)
+    sampled, continuous = noise.ota(np.full(101, 4e-9), frequency_hz=frequency)
+    # 4 nV/sqrt(Hz) over the 25 MHz the sweep spans
+    assert continuous * 1e6 == pytest.approx(20.0, rel=1e-9)
+    # 4e-9 x 2e-4 / 4.15e-9, as for a white density
+    assert sampled * 1e6 == pytest.approx(192.771, abs=0.001)
 
 
 def test_ota_sweep_takes_the_power_of_each_part_of_its_band():
@@ -77,11 +80,19 @@ def test_budget_adds_its_terms_in_quadrature():
     terms = noise.budget(conditions, 0.5, 80e-9)
     assert set(terms) == {"poisson", "jitter", "resistor", "ota_sampled", "ota_continuous", "hold_ktc",
                           "follower", "quantisation", "total"}
-    parts = [value for name, value in terms.items() if name != "total"]
-    assert terms["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-12)
+    # 91.318 uV a photoelectron, 1500 pe times F(80 ns, 120 ns) = 0.0134208, 1.16 for the spread
+    assert terms["poisson"] == pytest.approx(441.286, abs=0.01)
+    # 1500 pe x 91.318 uV x hypot(20 ps x (f(80 ns) - f(120 ns)), 10 ps x f(120 ns)), f = 4.83600e8 and 2.34051e8 /s
+    assert terms["jitter"] == pytest.approx(0.75509, abs=1e-4)
+    assert terms["resistor"] == pytest.approx(196.16, abs=0.01)
+    # 3e-9 x 2e-4 / 4.15e-9 and 3e-9 x sqrt(3.5e8)
+    assert terms["ota_sampled"] == pytest.approx(144.578, abs=0.001)
+    assert terms["ota_continuous"] == pytest.approx(56.125, abs=0.001)
     assert terms["hold_ktc"] == pytest.approx(64.36, abs=0.01)
     assert terms["quantisation"] == pytest.approx(1e6 / 4096 / math.sqrt(12) / 0.8, rel=1e-9)
     assert terms["follower"] == pytest.approx(62.5, rel=1e-9)
+    # the eight figures above summed in quadrature by hand
+    assert terms["total"] == pytest.approx(522.566, abs=0.01)
 
 
 def test_budget_without_signal_has_no_poisson_or_jitter():
@@ -89,7 +100,8 @@ def test_budget_without_signal_has_no_poisson_or_jitter():
     terms = noise.budget(conditions, 0.0, 0.0)
     assert terms["poisson"] == 0.0
     assert terms["jitter"] == 0.0
-    assert 250 < terms["total"] < 310
+    # 196.16, 144.58, 56.12, 64.36, 62.50 and 88.10 uV in quadrature
+    assert terms["total"] == pytest.approx(279.90, abs=0.01)
 
 
 @pytest.mark.parametrize("capacitance", [-1e-12, 0.0, np.nan])

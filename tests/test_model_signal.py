@@ -72,9 +72,13 @@ def test_full_scale_energy_fills_full_scale():
 
 
 def test_energy_and_drive_agree_on_the_reference_pulse():
-    energy = signal.window_charges(REFERENCE, [0.0, 40e-9], energy_mev=signal.E_max)
-    drive = signal.window_charges(REFERENCE, [0.0, 40e-9], drive_v=signal.V_IN_max)
-    assert energy == pytest.approx(drive, rel=1e-9)
+    # 0.5 V x 4.15 pF x 1100 Ohm x 0.142364e9 /s over F(0, 40 ns) = 0.912563
+    assert signal.V_IN_max == pytest.approx(0.356080, rel=1e-5)
+    # 0.5 V on 4.15 pF, then times F(40 ns, 80 ns) / F(0, 40 ns) = 0.0324893 / 0.912563
+    full_scale = [2.075e-12, 7.38747e-14]
+    edges = [0.0, 40e-9, 80e-9]
+    assert signal.window_charges(REFERENCE, edges, energy_mev=signal.E_max) == pytest.approx(full_scale, rel=1e-5)
+    assert signal.window_charges(REFERENCE, edges, drive_v=0.356080) == pytest.approx(full_scale, rel=1e-5)
 
 
 def test_edge_currents_follow_f():
