@@ -15,13 +15,24 @@ integrator core, R_A C_A against R_B C_B at code 16
 Vsupply vdd_source 0 {vdd}
 Rsupply vdd_source vdd 0.1
 
-* code 16
-Vhigh high_source 0 {vdd}
-Rtrim4 high_source trim4 100
-Rtrim3 trim3 0 100
-Rtrim2 trim2 0 100
-Rtrim1 trim1 0 100
-Rtrim0 trim0 0 100
+* trim code
+* Each bit's gate follows its own 0 or 1 source, which the control block sets
+* before each run.
+Vbit4 bit4 0 1
+Vbit3 bit3 0 0
+Vbit2 bit2 0 0
+Vbit1 bit1 0 0
+Vbit0 bit0 0 0
+Btrim4 trim4_source 0 V = {vdd} * V(bit4)
+Btrim3 trim3_source 0 V = {vdd} * V(bit3)
+Btrim2 trim2_source 0 V = {vdd} * V(bit2)
+Btrim1 trim1_source 0 V = {vdd} * V(bit1)
+Btrim0 trim0_source 0 V = {vdd} * V(bit0)
+Rtrim4 trim4_source trim4 100
+Rtrim3 trim3_source trim3 100
+Rtrim2 trim2_source trim2 100
+Rtrim1 trim1_source trim1 100
+Rtrim0 trim0_source trim0 100
 
 * input resistors, from in to each x
 Vin in_source 0 {vin}
@@ -47,6 +58,10 @@ Rout_b out_b_source out_b 1
 * DUT
 Xcore in x_a x_b sum_a sum_b out_a out_b trim0 trim1 trim2 trim3 trim4 vdd 0 integrator_core
 
+* one trim unit of the kit, the design value of a bit's step
+Vunit unit 0 dc 0 ac 1
+XCunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
 * MEASURE
 * Every figure is the ratio of a current to the voltage across the element,
 * so the sources' resistances do not enter. The post script forms the match.
@@ -64,11 +79,24 @@ alter vout_a acmag=1
 alter vout_b acmag=0
 ac lin 1 1e6 1e6
 let c_a = imag(i(vsum_a) / (v(out_a) - v(sum_a))) / (2 * pi * 1e6)
-print c_a
+let c_unit = -imag(i(vunit)) / (2 * pi * 1e6)
+print c_a c_unit
+
+* B at code 16, then at the codes of each bit alone and at 15 and 17
 alter vout_a acmag=0
 alter vout_b acmag=1
 ac lin 1 1e6 1e6
 let c_b = imag(i(vsum_b) / (v(out_b) - v(sum_b))) / (2 * pi * 1e6)
 print c_b
+foreach code 0 1 2 4 8 15 17
+  let bits = $code
+  foreach bit 0 1 2 3 4
+    let level = floor(bits / 2^$bit) - 2 * floor(bits / 2^($bit + 1))
+    alter vbit$bit dc = level
+  end
+  ac lin 1 1e6 1e6
+  let c_b_code$code = imag(i(vsum_b) / (v(out_b) - v(sum_b))) / (2 * pi * 1e6)
+  print c_b_code$code
+end
 .endc
 .end

@@ -1,12 +1,18 @@
 * Matched passives of both integrators and B's trim switches, drawn as one leaf.
-* Dummy resistor strips and the dummy capacitor ring are shorted to vss in the
-* layout, so LVS drops them and they are left out here.
+* Dummy resistor strips, the dummy capacitor rings and a spare trim unit are
+* shorted in the layout, so LVS drops them and they are left out here.
 
 .subckt integrator_core in x_a x_b sum_a sum_b out_a out_b trim0 trim1 trim2 trim3 trim4 vdd vss
 
 * INPUT RESISTORS
-XRA in x_a vss sky130_fd_pr__res_high_po_5p73 l=16.4  $ widest res_high_po, 1.0 kOhm at tt, body sigma near 0.2 %
-XRB in x_b vss sky130_fd_pr__res_high_po_5p73 l=16.4  $ same strip, interdigitated with R_A
+* Each is two strips in series, drawn A B B A between dummies. A strip adds a
+* head, so the strip length was set in ngspice against one 16.4 um strip,
+* which the benches' drive scaling uses: two of 7.56 um come within 0.03,
+* 0.06 and 0.04 % of it at tt, ss_cold and ff_hot.
+XRA1 in link_a vss sky130_fd_pr__res_high_po_5p73 l=7.56  $ widest res_high_po, 1.0 kOhm at tt for the pair, body sigma near 0.2 %
+XRA2 link_a x_a vss sky130_fd_pr__res_high_po_5p73 l=7.56
+XRB1 in link_b vss sky130_fd_pr__res_high_po_5p73 l=7.56  $ same strips, common centroid with R_A
+XRB2 link_b x_b vss sky130_fd_pr__res_high_po_5p73 l=7.56
 
 * MAIN CAPACITOR OF A
 * Top plates on the summing node, where parasitics cost loop gain.

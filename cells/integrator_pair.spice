@@ -1,6 +1,7 @@
 * Wire loads are estimated at 0.15 fF per um of expected route length, on the
 * routes between the core and the two OTAs only. The core's own wiring comes
-* from its extraction.
+* from its extraction. The core's summing pins sit at mirror places about its
+* middle row, so both summing routes take the same load.
 
 .subckt integrator_pair in x_a x_b sum_a sum_b out_a out_b vcm ibias_a ibias_b trim0 trim1 trim2 trim3 trim4 vdd vss
 

@@ -3,7 +3,17 @@ import pytest
 from measure import core_match
 from measure.waves import MeasureError
 
-MATCHED = {"r_a": 1000.0, "r_b": 1000.0, "c_a": 4.15e-12, "c_b": 4.15e-12}
+UNIT = 9.0e-15
+BASE = 4.0e-12
+
+
+def core(**changes):
+    """A core whose bits are exact multiples of the unit, matched at code 16."""
+    values = {"r_a": 1000.0, "r_b": 1000.0, "c_unit": UNIT, "c_a": BASE + 16 * UNIT, "c_b": BASE + 16 * UNIT}
+    for code in core_match.CODES:
+        values[f"c_b_code{code}"] = BASE + code * UNIT
+    values.update(changes)
+    return values
 
 
 def log_text(values):
@@ -11,33 +21,61 @@ def log_text(values):
 
 
 def test_matched_core_has_no_error():
-    assert core_match.mismatch(MATCHED)["mismatch_pct"] == pytest.approx(0, abs=1e-9)
+    figures = core_match.mismatch(core())
+    assert figures["mismatch_pct"] == pytest.approx(0, abs=1e-9)
+    for weight in core_match.WEIGHTS:
+        assert figures[f"step_b{weight}_ff"] == pytest.approx(weight * 9.0, rel=1e-9)
+        assert figures[f"step_b{weight}_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_known_error_of_the_time_constants():
     # B's resistor 0.1 % high and its capacitor 0.2 % low give 1.001 * 0.998 - 1
-    values = dict(MATCHED, r_b=1001.0, c_b=4.15e-12 * 0.998)
-    figures = core_match.mismatch(values)
+    c_a = BASE + 16 * UNIT
+    figures = core_match.mismatch(core(r_b=1001.0, c_b=c_a * 0.998))
     assert figures["mismatch_pct"] == pytest.approx(0.1002, abs=1e-6)
-    assert figures["c_b_ff"] == pytest.approx(4141.7, abs=0.01)
+    assert figures["c_b_ff"] == pytest.approx(c_a * 0.998 * 1e15, abs=0.01)
 
 
 @pytest.mark.parametrize("larger, expected", [("b", 0.05), ("a", 0.0499750125)])
 def test_either_side_larger_gives_a_positive_error(larger, expected):
-    values = dict(MATCHED, **{f"c_{larger}": 4.15e-12 * 1.0005})
+    c_16 = BASE + 16 * UNIT
+    values = core(**{f"c_{larger}": c_16 * 1.0005})
     assert core_match.mismatch(values)["mismatch_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_neighbour_codes_keep_their_sign():
+    # one unit less than A at code 15, one more at 17
+    figures = core_match.mismatch(core())
+    step = 100 * UNIT / (BASE + 16 * UNIT)
+    assert figures["ab_code15_pct"] == pytest.approx(-step, rel=1e-9)
+    assert figures["ab_code17_pct"] == pytest.approx(step, rel=1e-9)
+
+
+def test_each_step_against_its_own_weight():
+    # bit 4 a tenth high, bit 16 two units short
+    values = core(c_b_code4=BASE + 4.4 * UNIT, c_b=BASE + 14 * UNIT)
+    figures = core_match.mismatch(values)
+    assert figures["step_b4_pct"] == pytest.approx(10, rel=1e-9)
+    assert figures["step_b16_pct"] == pytest.approx(-12.5, rel=1e-9)
+    assert figures["step_b2_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_a_bit_that_adds_nothing_fails():
+    with pytest.raises(MeasureError, match="bit 8"):
+        core_match.mismatch(core(c_b_code8=BASE))
 
 
 def test_negative_capacitance_fails():
     with pytest.raises(MeasureError, match="c_a"):
-        core_match.mismatch(dict(MATCHED, c_a=-4.15e-12))
+        core_match.mismatch(core(c_a=-4.15e-12))
 
 
 def test_log_is_read(tmp_path):
-    (tmp_path / "run.log").write_text("Circuit: core\n" + log_text(dict(MATCHED, r_a=1002.0)))
+    (tmp_path / "run.log").write_text("Circuit: core\n" + log_text(core(r_a=1002.0)))
     figures = core_match.measure(tmp_path)
     assert figures["r_a_ohm"] == 1002.0
     assert figures["mismatch_pct"] == pytest.approx(0.1996008, rel=1e-6)
+    assert figures["step_b1_ff"] == pytest.approx(9.0, rel=1e-6)
 
 
 def test_missing_log_fails(tmp_path):
@@ -45,15 +83,16 @@ def test_missing_log_fails(tmp_path):
         core_match.measure(tmp_path)
 
 
-def test_missing_value_fails(tmp_path):
-    values = dict(MATCHED)
-    del values["c_b"]
+@pytest.mark.parametrize("name", ["c_b", "c_b_code17", "c_unit"])
+def test_missing_value_fails(tmp_path, name):
+    values = core()
+    del values[name]
     (tmp_path / "run.log").write_text(log_text(values))
-    with pytest.raises(MeasureError, match="c_b is printed 0 times"):
+    with pytest.raises(MeasureError, match=f"{name} is printed 0 times"):
         core_match.measure(tmp_path)
 
 
 def test_garbled_value_fails(tmp_path):
-    (tmp_path / "run.log").write_text(log_text(MATCHED).replace("4.1500000000e-12", "nan", 1))
+    (tmp_path / "run.log").write_text(log_text(core()).replace("e+03", "e+0x", 1))
     with pytest.raises(MeasureError, match="not a number"):
         core_match.measure(tmp_path)
