@@ -1,10 +1,19 @@
 * charge diverted at the handovers under constant input
 
 * INCLUDE
-.include $ROOT/benches/subchannel_harness.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/integrator_core.spice
+.include $ROOT/cells/integrator_pair.spice
+.include $ROOT/cells/switches.spice
+.include $ROOT/cells/sample_hold.spice
+.include $ROOT/cells/buffer.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/subchannel.spice
+.include $ROOT/benches/references.sp
+.include $ROOT/benches/acquisition_controls.sp
 
 * OPTIONS
-* KLU cuts the run time by a fifth on this many devices.
 .options klu
 
 * PARAMETERS
@@ -12,14 +21,30 @@
 * instant one input branch is steered to vdump, so between handovers vdump
 * carries one branch's steady current. Each level measures the charge into
 * vdump over ten whole periods and the steady currents of vdump and the
-* source in the middle of one window of each integrator.
-.param k2=1 k1=0 k0=1
+* source in the middle of one window of each integrator. The whole
+* sub-channel runs its acquisitions and reads meanwhile, from the
+* sequencer's pattern without the sequencer, whose co-simulation adds
+* two thirds to the run time and bears on no handover.
 .param level_low=0.1 level_high=1.0
 .func ramp(t, t0) {min(max((t - t0) * 1e9, 0), 1)}
 
 * FORCE
 Bdrive drive 0 V = V(full_constant) * ({level_low} * (ramp(time, 650n) - ramp(time, 1170n)) + {level_high} * ramp(time, 1170n))
-Vtrigger trigger_source 0 0
+Bpmt pmt_source 0 V = 0.55 - V(drive)
+Vpmt pmt_source pmt 0
+Rpmt pmt in 50
+Cpad in 0 0.5p
+
+* STATIC PINS
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 {vdd}
+
+* DUT
+Xdut vdd 0 in vcm vdump vsh sel dump_a dump_b smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rdrst trim0 trim1 trim2 trim3 trim4 out subchannel
+Cdigitizer out 0 2p
 
 * ANALYSIS
 .save i(Vvdump) i(Vpmt)

@@ -1,18 +1,28 @@
 * held-sample nonlinearity over scaled proof pulses
 
 * INCLUDE
-.include $ROOT/benches/subchannel_harness.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/cells/ota.spice
+.include $ROOT/cells/integrator_core.spice
+.include $ROOT/cells/integrator_pair.spice
+.include $ROOT/cells/switches.spice
+.include $ROOT/cells/sample_hold.spice
+.include $ROOT/cells/buffer.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/subchannel.spice
+.include $ROOT/benches/references.sp
+.include $ROOT/benches/acquisition_controls.sp
 
 * OPTIONS
-* KLU cuts the run time by a fifth on this many devices.
 .options klu
 
 * PARAMETERS
-* Two acquisitions with k = 5. Each of the sixteen held windows gets its own
-* proof pulse, 2 ns after the window opens, so each integrator is read at
-* eight levels from 2 to 100 % of full scale. The small pulses come first,
-* where the tails of the pulses before them are small too.
-.param k2=1 k1=0 k0=1
+* Two acquisitions of eight windows, each window with its own proof pulse
+* 3 ns after its source edge, so each integrator is read at eight levels from
+* 2 to 100 % of full scale. The small pulses come first, where the tails of
+* the pulses before them are small too. The controls follow the sequencer's
+* pattern without the sequencer, whose co-simulation and ring refill would
+* more than double the run time and bear on no held level.
 .param peak0=0.02 peak1=0.02 peak2=0.04 peak3=0.05 peak4=0.07 peak5=0.1 peak6=0.15 peak7=0.2
 .param peak8=0.3 peak9=0.45 peak10=0.6 peak11=0.7 peak12=0.85 peak13=0.9 peak14=1.0 peak15=1.0
 
@@ -20,18 +30,34 @@
 .func shape(x) {(0.82/2.6*(exp(-x/3.6)-exp(-x)) + 0.12/31*(exp(-x/32)-exp(-x)) + 0.06/269*(exp(-x/270)-exp(-x))) / 0.142364}
 .func arrival(t, t0) {shape(max(t - t0, 0) * 1e9)}
 
-* FORCE
-Bdrive drive 0 V = V(full_pulse) * ({peak0} * arrival(time, 413n) + {peak1} * arrival(time, 453n) + {peak2} * arrival(time, 493n) + {peak3} * arrival(time, 533n)
-+ + {peak4} * arrival(time, 573n) + {peak5} * arrival(time, 613n) + {peak6} * arrival(time, 653n) + {peak7} * arrival(time, 693n)
-+ + {peak8} * arrival(time, 1733n) + {peak9} * arrival(time, 1773n) + {peak10} * arrival(time, 1813n) + {peak11} * arrival(time, 1853n)
-+ + {peak12} * arrival(time, 1893n) + {peak13} * arrival(time, 1933n) + {peak14} * arrival(time, 1973n) + {peak15} * arrival(time, 2013n))
-Vtrigger trigger_source 0 pwl(0 0 500n 0 500.3n {vdd} 502n {vdd} 502.3n 0 1820n 0 1820.3n {vdd} 1822n {vdd} 1822.3n 0)
+* PMT
+Bdrive drive 0 V = V(full_pulse) * ({peak0} * arrival(time, 93n) + {peak1} * arrival(time, 133n) + {peak2} * arrival(time, 173n) + {peak3} * arrival(time, 213n)
++ + {peak4} * arrival(time, 253n) + {peak5} * arrival(time, 293n) + {peak6} * arrival(time, 333n) + {peak7} * arrival(time, 373n)
++ + {peak8} * arrival(time, 1133n) + {peak9} * arrival(time, 1173n) + {peak10} * arrival(time, 1213n) + {peak11} * arrival(time, 1253n)
++ + {peak12} * arrival(time, 1293n) + {peak13} * arrival(time, 1333n) + {peak14} * arrival(time, 1373n) + {peak15} * arrival(time, 1413n))
+Bpmt pmt_source 0 V = 0.55 - V(drive)
+Vpmt pmt_source pmt 0
+Rpmt pmt in 50
+Cpad in 0 0.5p
+
+* STATIC PINS
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 {vdd}
+
+* DUT
+Xdut vdd 0 in vcm vdump vsh sel dump_a dump_b smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rdrst trim0 trim1 trim2 trim3 trim4 out subchannel
+
+* DIGITIZER
+Cdigitizer out 0 2p
 
 * ANALYSIS
 .save v(clk) v(sel) v(valid) v(out) v(pmt) v(in) v(xdut.xs.make_a) v(xdut.xs.make_b) v(vcm) v(xdut.sum_a) v(xdut.sum_b)
 .save v(smp0) v(smp1) v(smp2) v(smp3) v(smp4) v(smp5) v(smp6) v(smp7)
 .save v(rd0) v(rd1) v(rd2) v(rd3) v(rd4) v(rd5) v(rd6) v(rd7)
-.tran 1n 2800n
+.tran 1n 2135n
 
 .control
 run
