@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from trim.ngspice import body_of, held_from, levels_of
-from trim.procedure import Held, TrimError, evaluate, figures, search
+from trim.procedure import Held, TrimError, evaluate, figures, gain_a_spread_pct, search
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (0.1, 0.4)
@@ -28,15 +28,17 @@ def best_code(ratio):
 class Pair:
     """Integrators with known gains and pedestals, B following the trim code."""
 
-    def __init__(self, ratio, gain=0.8, pedestal_a=0.55, pedestal_b=0.562):
+    def __init__(self, ratio, gain=0.8, pedestal_a=0.55, pedestal_b=0.562, shift_a=None):
         self.ratio, self.gain = ratio, gain
         self.pedestal_a, self.pedestal_b = pedestal_a, pedestal_b
+        self.shift_a = shift_a or {}
         self.codes = []
 
     def held(self, code):
+        gain_a = self.gain * (1 + self.shift_a.get(code, 0))
         gain_b = self.gain * self.ratio / (MAIN + code * UNIT)
         low, high = LEVELS
-        return Held(self.pedestal_a + self.gain * low, self.pedestal_a + self.gain * high,
+        return Held(self.pedestal_a + gain_a * low, self.pedestal_a + gain_a * high,
                     self.pedestal_b + gain_b * low, self.pedestal_b + gain_b * high)
 
     def simulate(self, code):
@@ -53,7 +55,8 @@ def trimmed(ratio, **pair):
 
 def test_known_ratio_gives_its_code_and_error():
     trim, codes = trimmed(1.01)
-    assert codes == [16, 24, 20, 22, 21, 20]
+    assert codes == [16, 24, 20, 22, 21]
+    assert [point.code for point in trim.simulated] == [16, 24, 20, 22, 21]
     assert trim.kept.code == 20
     assert trim.kept.error_pct == pytest.approx(0.103076, abs=1e-6)
     assert trim.untrimmed.error_pct == pytest.approx(1.0, abs=1e-9)
@@ -63,7 +66,7 @@ def test_known_ratio_gives_its_code_and_error():
 def test_figures_are_printed_from_the_kept_code():
     trim, _ = trimmed(1.01)
     assert figures(trim) == {"trim_code": "20", "trimmed_error_pct": "0.10308", "untrimmed_error_pct": "1",
-                             "pedestal_difference_mv": "12", "within": "1"}
+                             "pedestal_difference_mv": "12", "within": "1", "gain_a_spread_pct": "0"}
 
 
 @pytest.mark.parametrize("ratio", [1.02, 0.98, 1.0073, 0.9931])
@@ -83,8 +86,9 @@ def test_b_above_and_below_a_trim_to_opposite_sides():
 
 
 def test_neighbour_with_the_smaller_error_is_kept():
+    # The neighbour, 20, was simulated in the search, so it is not run again.
     trim, codes = trimmed(1.01)
-    assert codes[4] == 21 and codes[5] == 20
+    assert codes[-1] == 21 and codes.count(20) == 1
     assert abs(error_at(1.01, 20)) < abs(error_at(1.01, 21))
     assert trim.kept.code == 20
 
@@ -92,7 +96,7 @@ def test_neighbour_with_the_smaller_error_is_kept():
 def test_searched_code_is_kept_when_its_neighbour_is_worse():
     ratio = MAIN + 21.2 * UNIT
     trim, codes = trimmed(ratio)
-    assert codes == [16, 24, 20, 22, 21, 22]
+    assert codes == [16, 24, 20, 22, 21]
     assert trim.kept.code == 21
     assert trim.kept.error_pct == pytest.approx(error_at(ratio, 21), abs=1e-9)
 
@@ -120,6 +124,21 @@ def test_pedestals_extrapolate_to_zero_input():
     assert trim.kept.pedestal_a == pytest.approx(0.61, abs=1e-12)
     assert trim.kept.pedestal_b == pytest.approx(0.6, abs=1e-12)
     assert figures(trim)["pedestal_difference_mv"] == "-10"
+
+
+@pytest.mark.parametrize("code", [16, 21])
+def test_spread_of_a_is_its_largest_less_its_smallest(code):
+    # A's gain 0.02 % high at one of the five searched codes, first or last:
+    # 0.8 x 2e-4 over a mean of 0.8 (1 + 2e-4 / 5).
+    pair = Pair(1.01, shift_a={code: 2e-4})
+    trim = search(pair.simulate)
+    assert gain_a_spread_pct(trim) == pytest.approx(0.02 / (1 + 0.4e-4), rel=1e-6)
+    assert figures(trim)["gain_a_spread_pct"] == "0.02"
+
+
+def test_spread_counts_a_low_gain_too():
+    trim = search(Pair(1.01, shift_a={24: -1e-4, 22: 3e-4}).simulate)
+    assert gain_a_spread_pct(trim) == pytest.approx(0.04 / (1 + 0.4e-4), rel=1e-6)
 
 
 def test_falling_output_is_refused():
@@ -243,11 +262,12 @@ def test_command_runs_ngspice_on_an_rc_pair(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["trim_code", "trimmed_error_pct", "untrimmed_error_pct",
-                                                         "pedestal_difference_mv", "within"]
+                                                         "pedestal_difference_mv", "within", "gain_a_spread_pct"]
     printed = dict(line.split(" = ") for line in lines)
     assert printed["trim_code"] == "20"
     assert float(printed["trimmed_error_pct"]) == pytest.approx(error_at(1.01, 20), abs=2e-3)
     assert float(printed["untrimmed_error_pct"]) == pytest.approx(1.0, abs=2e-3)
     assert float(printed["pedestal_difference_mv"]) == pytest.approx(20, abs=0.1)
     assert printed["within"] == "1"
+    assert float(printed["gain_a_spread_pct"]) < 1e-3
     assert "Measurements for Transient Analysis" in (tmp_path / "trim.log").read_text()

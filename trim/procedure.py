@@ -65,12 +65,14 @@ def evaluate(code, held, levels):
 
 def search(simulate: Callable[[int], Point]):
     """Binary search from the centre code, then the neighbour across the zero crossing."""
-    simulated = []
+    simulated = {}
 
+    # The neighbour check often returns to a code that the search has
+    # simulated already, and a run of the same code repeats exactly.
     def run(code):
-        point = simulate(code)
-        simulated.append(point)
-        return point
+        if code not in simulated:
+            simulated[code] = simulate(code)
+        return simulated[code]
 
     # binary search
     # More code puts more capacitance on B and lowers its gain, so a positive
@@ -86,7 +88,17 @@ def search(simulate: Callable[[int], Point]):
         if abs(other.error_pct) < abs(point.error_pct):
             point = other
 
-    return Trim(point, untrimmed, tuple(simulated))
+    return Trim(point, untrimmed, tuple(simulated.values()))
+
+
+def gain_a_spread_pct(trim):
+    """Spread of A's gain over the codes that one search simulated, in percent of its mean.
+
+    Only B's code changes between those runs, so the spread is what the
+    simulation itself, and any coupling from B's trim bank into A, adds to
+    the trimmed error."""
+    gains = [point.gain_a for point in trim.simulated]
+    return 100 * (max(gains) - min(gains)) / (sum(gains) / len(gains))
 
 
 def figures(trim):
@@ -97,4 +109,5 @@ def figures(trim):
         "untrimmed_error_pct": f"{trim.untrimmed.error_pct:.5g}",
         "pedestal_difference_mv": f"{1000 * (kept.pedestal_b - kept.pedestal_a):.5g}",
         "within": "1" if abs(kept.error_pct) <= WITHIN_PCT else "0",
+        "gain_a_spread_pct": f"{gain_a_spread_pct(trim):.3g}",
     }
