@@ -127,8 +127,8 @@ def deck_supply(folder):
     if not deck.is_file():
         raise MeasureError(f"{deck} is missing")
     found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$", deck.read_text(errors="replace"))
-    if len(found) != 1 or not re.fullmatch(NUMBER, found[0]):
-        raise MeasureError(f"{deck} does not set vdd once as a number")
+    if len(set(found)) != 1 or not re.fullmatch(NUMBER, found[0]):
+        raise MeasureError(f"{deck} does not set vdd to one number")
     return float(found[0])
 
 

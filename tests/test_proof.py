@@ -195,7 +195,7 @@ def test_steady_current_counted_as_signal_would_show():
         rel=1e-3)
 
 
-def run_folder(tmp_path, run, deck=f".param vdd={VDD}\n"):
+def run_folder(tmp_path, run, deck=f".param vdd={VDD}\n.param vdd={VDD}\n"):
     write(run.table, tmp_path / "proof.dat", rows=None)
     (tmp_path / "run.log").write_text(f"calibration_share = {SHARE}\n")
     if deck is not None:
@@ -223,8 +223,8 @@ def test_table_gives_each_window_and_the_sum(tmp_path, capsys):
 
 @pytest.mark.parametrize("deck, says", [
     (None, "run.sp is missing"),
-    (".param vdd=high\n", "does not set vdd once"),
-    (f".param vdd={VDD}\n.param vdd=1.62\n", "does not set vdd once"),
+    (".param vdd=high\n", "does not set vdd to one number"),
+    (f".param vdd={VDD}\n.param vdd=1.62\n", "does not set vdd to one number"),
 ], ids=["no deck", "garbled supply", "two supplies"])
 def test_table_fails_without_the_deck_supply(tmp_path, capsys, deck, says):
     assert proof.main(["--table", str(run_folder(tmp_path, ideal(), deck))]) == 1
