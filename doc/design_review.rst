@@ -5,9 +5,11 @@ The plan of the sub-channel was reviewed before any design work, by reviews
 that had only the specification and the plan. They worked concrete cases by
 hand and simulated nothing. A second review of the plan added five cases
 (11 to 15 below). A review of the first whole circuit, with simulations of
-its own at one corner at a time, added six more (16 to 21). Every case here
-held for the design as it stood, and each is fixed or listed as open. No
-limit of the specification was eased.
+its own at one corner at a time, added six more (16 to 21). A review of the
+drawn pair, the model and the views, with runs of its own and the project
+tried from a clean clone, added the cases from 22 on. Every case here held
+for the design as it stood, and each is fixed or listed as open. No limit of
+the specification was eased.
 
 The last column names the test or run that covers the case now. "Not yet"
 names the part of the work that will add it.
@@ -205,3 +207,97 @@ names the part of the work that will add it.
      - The proof and INL hold two acquisitions each in place of three, 2.8
        in place of 4.1 us.
      - .ci/run time, with the split given in the README.
+   * - 22
+     - With no window over range at ff_hot the over-range bench still printed
+       2.18 V. The long devices of the S&H's slow timing gates were kicked by
+       their fast inputs, so bottom_low sat 0.20 V above vdd for 0.36 ns at
+       every tracking start and release reached 2.14 V. Over range,
+       XMCAS's drain-source took the boost capacitor's discharge.
+     - device stress in every sample; the open row blamed on the wrong cause
+     - Each slow gate is a plain inverter loaded by 20 fF of MIM, and only
+       minimum-length gates drive the switches; a second gate cascode
+       (XMCAH) and a minimum-width XMOFF share the pull-down's fall. The
+       worst device voltage is 1.83 V at tt and 1.90 V at ss_cold; at
+       ff_hot kicks of 17 to 38 mV on minimum-length gate outputs leave
+       2.02 V, and the row stays open after four recorded attempts.
+     - overrange bench at every corner, printing the in-range and the
+       over-range cells' worst apart (overrange_stress, open at ff_hot).
+   * - 23
+     - R_A and R_B were drawn side by side (dummy, A, B, dummy), so a sheet
+       resistance gradient gave an A/B error that the trim removes at one
+       temperature only.
+     - matching weaker than the documents stated
+     - Each resistor is two 7.56 um strips in series, drawn dummy, A, B, B,
+       A, dummy in one guard ring; the split length keeps each total within
+       0.06 % of one 16.4 um strip.
+     - core_mismatch; centroid_resistor, printed from the built GDS.
+   * - 24
+     - The trim units were a separate array with dummies at its end columns
+       only; the 8-unit bit was one column and the 4-, 2- and 1-unit bits
+       shared one.
+     - trim bits follow gradients
+     - Dummy rows and columns on vss around the trim array; the 8-, 4- and
+       2-unit bits split between two columns that are each other's image
+       under a half turn; B16 A A B16 kept in the middle.
+     - core_mismatch; A/B at codes 15 and 17 and each bit's extracted step;
+       centroid of each bit, printed from the built GDS.
+   * - 25
+     - sum_a left the core on its top edge and sum_b near its bottom, so A's
+       virtual-ground route was about 110 um longer while both carried the
+       same estimated wire loads.
+     - an A/B asymmetry no bench saw
+     - Both summing pins leave the core's left edge at mirror places about
+       its middle row, so the equal loads in the pair's netlist hold.
+     - extracted core in every whole-circuit bench; trim_match.
+   * - 26
+     - A's output coupled 1.59 fF into the node of B's 16-unit bit, which
+       sits on sum_b at code 16, against 1.20 fF the other way.
+     - window-to-window memory, unequal between A and B
+     - B16's bus runs over the bottom dummy row and A's over the top one,
+       with vss shields between the A and B16 columns and the other side's
+       output strip; the coupling is 0.09 fF each way.
+     - extracted core; the proof's per-window errors.
+   * - 27
+     - Within one trim search A's gain moved by up to 0.089 % between runs
+       that changed only B's code. The time step's error bound scales with
+       reltol times the charge on the integrating capacitor.
+     - the main figure known only to half its 0.2 % bar
+     - The trim deck runs at reltol 3e-5, and each code is simulated once.
+     - trim_gain_a_spread, reported for each of the 20 samples.
+   * - 28
+     - On a clean clone make sim stopped at once (no layout), make test
+       failed on the machine's python3 (no pytest), and make sim printed raw
+       voltages after 16.5 minutes.
+     - a new user's first two commands fail
+     - make builds its own Python venv and the layout for every target
+       that needs them; make sim prints each held window against its charge
+       in % FS and the sum error.
+     - make sim and make check in a clean clone; pytest for the table.
+   * - 29
+     - The sub-channel's sign-off cost about 205 core-minutes and .ci/run
+       took 31.6 minutes on 8 cores.
+     - CI past its aim before four leaves are drawn
+     - The handover and INL benches run the whole sub-channel on the
+       sequencer's pattern from sources, without its co-simulation, which
+       doubles the time points; the INL's acquisitions run back to back; the
+       trim simulates each code once; the longest benches start first.
+     - the per-bench cost table in the README, from the clean-clone run.
+   * - 30
+     - The flow timed the sequencer at ss and ff at -40 C only, and some
+       cells are slower at ss 100 C.
+     - slack unproven at the hot slow corner
+     - ss 100 C 1.60 V is a third corner of the flow's repair and timing.
+     - flow_setup_slack and flow_hold_slack, each corner printed.
+   * - 31
+     - Four tests checked a formula against itself (noise budget, OTA
+       density, signal energy and drive, Poisson variance), and the INL's
+       square-law case accepted 0.3 to 1.0 for 0.5.
+     - tests that cannot fail on a wrong formula
+     - Each has an answer worked out by hand; the square-law case holds its
+       exact best-line value to 1e-4.
+     - pytest.
+   * - 32
+     - The S&H's port hold was its input, the integrator's output.
+     - a name that misleads a user of the cell
+     - The port is integrator_out.
+     - every bench that instantiates the cell.

@@ -151,6 +151,28 @@ Benches
   slowed the whole run, because signoff counts each bench as one job; only
   the short discrimination bench runs its two decks side by side.
 
+- Within one trim search A's gain moved by up to 0.05 % between runs that
+  changed only B's code, and by 0.089 % with the earlier drawing of the
+  core. The time step's error bound is reltol times the charge on the
+  integrating capacitor, near 1.6 pC at full scale, so at the sign-off's
+  reltol of 1e-4 every step may leave about 0.01 % of it. The trim deck runs
+  at reltol 3e-5 now, and the spread is 0.005 % for a third more run time;
+  trtol 1 gave 0.0024 % for half as much again.
+- A trim deck that took B's low level from B's first window after the start
+  saved a fifth of its run time but moved the trimmed error by up to 0.04 %
+  against the deck that waits for steady windows. The trim keeps its 350 ns.
+- Any XSPICE instance in a whole-circuit deck, even one adc_bridge that
+  drives nothing, doubled the accepted time points (4104 to 8335 in 400 ns
+  of the handover deck at tt). The sequencer's co-simulation with its
+  bridges and output cells took the handover bench from 214 to 478 s, with
+  Icarus or with Verilator behind d_cosim alike. The handover and INL
+  benches run the sequencer's pattern from sources now; the proof keeps the
+  sequencer.
+- The handover bench's figure at 10 % of full scale is the difference of two
+  charges of 2.4 pC, and it moved between -0.09 and +0.05 % with only the
+  control sources changed (the sequencer, or the same pattern from sources).
+  The limit is 0.5 %, so the figure is read as at most about 0.1 % there.
+
 Sequencer and harness
 ---------------------
 

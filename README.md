@@ -150,14 +150,19 @@ Each integrator output carries an over-range clamp (`output_clamp` in `cells/swi
 
 ## Tools
 
-The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library it installs), Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Yosys and OpenSTA, Python 3 with NumPy and pytest (and Matplotlib for the plots), Magic, Netgen and KLayout for the layout, the SKY130 kit `sky130A` under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` runs the benches at the corners and mismatch samples the limits name and holds each figure to its row. Only its last line, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with XSPICE and the Icarus co-simulation library it installs), Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Yosys and OpenSTA, Magic, Netgen and KLayout for the layout, the SKY130 kit `sky130A` under `$PDK_ROOT`, Python 3 with its venv module, and `signoff`, the sign-off command. `signoff` runs the benches at the corners and mismatch samples the limits name and holds each figure to its row. Only its last line, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that everything that failed is on the pending list. make builds its own Python environment in `build/venv` from PyPI (NumPy, pytest and the KLayout module, which reads the built GDS), and every target that runs a bench finds it first on its path.
+
+On a fresh machine with those tools, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the proof pulse at typical through the whole sub-channel and the sequencer; prints the held samples and the sum error |
+| `make sim` | the main job: the proof pulse at typical through the whole sub-channel and the sequencer, then a table of each held window against its window's charge in % of full scale, and the sum error; MAKE_SIM_TIME |
+| `make check` | the test command that `.ci/run` calls: builds the sequencer and the layout, runs the Icarus tests and pytest, then `signoff run` on each configuration in `signoff/` |
+
+| Other targets | What they do |
+|---|---|
+| `make test` | the Icarus test of the sequencer and the pytest tests |
 | `make layout` | draws the OTA and the integrator core in Magic and writes their GDS |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, outside CI |
-| `make test` | the Icarus test of the sequencer and the pytest tests |
-| `make check` | the test command: builds the sequencer and the layout, runs `make test`, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs what it uses and calls `make check`.
+`.ci/run` installs what a fresh machine lacks from Debian's packages and calls `make check`.
