@@ -24,17 +24,17 @@ Vvdump vdump_source 0 0.55
 Rvdump vdump_source vdump 3.9
 
 * integrator outputs
-Vhold hold_source 0 pwl(0 {base} 9n {base} 10n {base+swing0} 36n {base+swing0} 37n {base}
+Vintegrator_out integrator_out_source 0 pwl(0 {base} 9n {base} 10n {base+swing0} 36n {base+swing0} 37n {base}
 + 209n {base} 210n {base+swing1} 236n {base+swing1} 237n {base}
 + 409n {base} 410n {base+swing2} 436n {base+swing2} 437n {base}
 + 609n {base} 610n {base+swing3} 636n {base+swing3} 637n {base}
 + 809n {base} 810n {base+swing4} 836n {base+swing4} 837n {base}
 + 1009n {base} 1010n {base+swing5} 1036n {base+swing5} 1037n {base})
-Rhold hold_source hold 100
-Cw_hold hold 0 30f
-Vhold_droop droop_source 0 pwl(0 {base} 9n {base} 10n {base+swing_droop} 36n {base+swing_droop} 37n {base})
-Rhold_droop droop_source hold_droop 100
-Cw_hold_droop hold_droop 0 30f
+Rintegrator_out integrator_out_source integrator_out 100
+Cw_integrator_out integrator_out 0 30f
+Vintegrator_out_droop droop_source 0 pwl(0 {base} 9n {base} 10n {base+swing_droop} 36n {base+swing_droop} 37n {base})
+Rintegrator_out_droop droop_source integrator_out_droop 100
+Cw_integrator_out_droop integrator_out_droop 0 30f
 
 * controls through kit buffers
 Vready ready_source 0 pulse(0 {vdd} 13n 0.3n 0.3n 21.7n 200n)
@@ -56,12 +56,12 @@ XBrd_droop rd_droop_source vss vss vdd vdd rd1 sky130_fd_sc_hd__buf_4
 XBlow low_source vss vss vdd vdd low sky130_fd_sc_hd__buf_4
 
 * DUT
-XSH0 hold top0 vsh smp ready opened0 vdd vss sample_hold
-XSH1 hold_droop top1 vsh smp_droop ready opened1 vdd vss sample_hold
+XSH0 integrator_out top0 vsh smp ready opened0 vdd vss sample_hold
+XSH1 integrator_out_droop top1 vsh smp_droop ready opened1 vdd vss sample_hold
 
 * The other six channels have no cell here, so their tops sit on vss and
 * they show opened.
-XSW vdump vdump vdump vdump hold hold_droop vdump top0 top1 vss vss vss vss vss vss rbus
+XSW vdump vdump vdump vdump integrator_out integrator_out_droop vdump top0 top1 vss vss vss vss vss vss rbus
 + low low low
 + rd0 rd1 low low low low low low
 + opened0 opened1 vdd vdd vdd vdd vdd vdd ready_a ready_b vdd vss switches

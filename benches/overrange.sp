@@ -61,14 +61,16 @@ Xbuffer rbus idle out ibias_buffer vdd 0 buffer
 Cdigitizer out 0 2p
 
 * ANALYSIS
-* Cells 0 to 3 see the over-range while they track or hold, and the later
-* cells see nothing that these do not, so only their inner nodes are saved.
+* Cells 0 and 1 hold the windows run into the clamp, and cells 2 and 3 the
+* in-range windows after them. The later cells see nothing that these do
+* not, so only the inner nodes of cells 0 to 3 are saved, and the worst
+* device voltage is printed for each pair.
 .save v(vdd) v(vsh) v(out_a) v(out_b) v(sum_a) v(sum_b)
 .save v(top0) v(top1) v(top2) v(top3) v(top4) v(top5) v(top6) v(top7)
-.save v(xh0.gate) v(xh0.gate_copy) v(xh0.bottom) v(xh0.bottom_share) v(xh0.bottom_low) v(xh0.boost_high) v(xh0.boost_low) v(xh0.release) v(xh0.link) v(xh0.track) v(xh0.cascode) v(xh0.gate_down)
-.save v(xh1.gate) v(xh1.gate_copy) v(xh1.bottom) v(xh1.bottom_share) v(xh1.bottom_low) v(xh1.boost_high) v(xh1.boost_low) v(xh1.release) v(xh1.link) v(xh1.track) v(xh1.cascode) v(xh1.gate_down)
-.save v(xh2.gate) v(xh2.gate_copy) v(xh2.bottom) v(xh2.bottom_share) v(xh2.bottom_low) v(xh2.boost_high) v(xh2.boost_low) v(xh2.release) v(xh2.link) v(xh2.track) v(xh2.cascode) v(xh2.gate_down)
-.save v(xh3.gate) v(xh3.gate_copy) v(xh3.bottom) v(xh3.bottom_share) v(xh3.bottom_low) v(xh3.boost_high) v(xh3.boost_low) v(xh3.release) v(xh3.link) v(xh3.track) v(xh3.cascode) v(xh3.gate_down)
+.save v(xh0.gate) v(xh0.gate_copy) v(xh0.bottom) v(xh0.bottom_share) v(xh0.bottom_low) v(xh0.boost_high) v(xh0.boost_low) v(xh0.release) v(xh0.link) v(xh0.track) v(xh0.cascode_high) v(xh0.cascode) v(xh0.gate_down)
+.save v(xh1.gate) v(xh1.gate_copy) v(xh1.bottom) v(xh1.bottom_share) v(xh1.bottom_low) v(xh1.boost_high) v(xh1.boost_low) v(xh1.release) v(xh1.link) v(xh1.track) v(xh1.cascode_high) v(xh1.cascode) v(xh1.gate_down)
+.save v(xh2.gate) v(xh2.gate_copy) v(xh2.bottom) v(xh2.bottom_share) v(xh2.bottom_low) v(xh2.boost_high) v(xh2.boost_low) v(xh2.release) v(xh2.link) v(xh2.track) v(xh2.cascode_high) v(xh2.cascode) v(xh2.gate_down)
+.save v(xh3.gate) v(xh3.gate_copy) v(xh3.bottom) v(xh3.bottom_share) v(xh3.bottom_low) v(xh3.boost_high) v(xh3.boost_low) v(xh3.release) v(xh3.link) v(xh3.track) v(xh3.cascode_high) v(xh3.cascode) v(xh3.gate_down)
 
 .control
 tran 0.05n 360n

@@ -35,9 +35,9 @@ Vvdump vdump_source 0 {vcm_level}
 Rvdump vdump_source vdump 3.9
 
 * integrator output, full scale then empty
-Vhold hold_source 0 pwl(0 {vcm_level+full_scale} 40n {vcm_level+full_scale} 40.5n {vcm_level})
-Rhold hold_source hold 100
-Cw_hold hold 0 30f
+Vintegrator_out integrator_out_source 0 pwl(0 {vcm_level+full_scale} 40n {vcm_level+full_scale} 40.5n {vcm_level})
+Rintegrator_out integrator_out_source integrator_out 100
+Cw_integrator_out integrator_out 0 30f
 
 * controls through kit buffers
 Vsmp smp_source 0 pwl(0 0 5n 0 5.3n {vdd} 23n {vdd} 23.3n 0 505n 0 505.3n {vdd} 523n {vdd} 523.3n 0)
@@ -52,11 +52,11 @@ XBrd rd_source vss vss vdd vdd rd0 sky130_fd_sc_hd__buf_2
 XBlow low_source vss vss vdd vdd low sky130_fd_sc_hd__buf_2
 
 * DUT
-XSH hold top0 vsh smp ready opened0 vdd vss sample_hold
+XSH integrator_out top0 vsh smp ready opened0 vdd vss sample_hold
 
 * The other seven channels have no cell here, so their tops sit on vss and
 * they show opened.
-XSW vdump vdump vdump vdump hold hold vdump top0 vss vss vss vss vss vss vss rbus
+XSW vdump vdump vdump vdump integrator_out integrator_out vdump top0 vss vss vss vss vss vss vss rbus
 + low low low
 + rd0 low low low low low low low
 + opened0 vdd vdd vdd vdd vdd vdd vdd ready_a ready_b vdd vss switches

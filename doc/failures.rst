@@ -103,7 +103,7 @@ Over-range stress
 An over-range window drove the integrator output to vdd, so the boosted gate
 of a tracking cell reached 3.64 V at ff_hot. The over-range bench prints the
 largest gate-source, gate-drain or drain-source voltage of any S&H device,
-against 1.98 V. Three attempts were recorded at ff_hot.
+against 1.98 V. Four attempts were recorded at ff_hot.
 
 1. A clamp on each integrator output, near 1.4 V. The worst device voltage
    fell from 2.61 to 2.39 V, now at each tracking start within range too.
@@ -113,11 +113,59 @@ against 1.98 V. Three attempts were recorded at ff_hot.
 3. A 3 um bottom-plate pull-down and a slower rise of the bottom-plate share
    signal. The worst voltage fell to 2.18 V.
 
-What is left is of two kinds. The S&H's deliberately slow timing gates
-(the bottom-plate and release inverters with long devices) are pushed up to
-0.2 V above vdd by their fast inputs before they switch. At ss_cold a cell
-that tracked a clamped output sees 2.14 V across its gate cascode while the
-gate is pulled down. The row stays pending with its best figure of 2.18 V.
+What was left after these was of two kinds. The S&H's deliberately slow
+timing gates (the bottom-plate and release inverters with long devices) were
+pushed up to 0.2 V above vdd by their fast inputs before they switched, and
+drove the switch gates directly. At ss_cold a cell that tracked a clamped
+output saw 2.14 V across its gate cascode while the gate was pulled down,
+because link at vdd cannot turn XMTOP off above about 0.6 V of integrator
+output, so the pull-down discharges the boost capacitor through XMCAS.
+
+4. Each slow gate is now a plain inverter with a 20 fF capacitor on its
+   output and drives one minimum-length gate, and only minimum-length gates
+   drive the switches. Long devices placed in a stack instead pumped the
+   stack's floating node 1.5 V past vdd at ff_hot, so none is left in a
+   stack. A second cascode (XMCAH, its gate on boost_high) takes a threshold
+   of the gate's fall, and a minimum XMOFF limits the pull-down current.
+
+The over-range bench now prints the worst device voltage of the cells that
+hold the over-range windows and of the cells that hold in-range windows
+after them, both against 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst device voltage, before (V)
+     - 2.09
+     - 2.13
+     - 2.18
+   * - in-range cells, after (V)
+     - 1.83
+     - 1.67
+     - 2.01
+   * - over-range cells, after (V)
+     - 1.84
+     - 1.89
+     - 2.02
+   * - junction forward bias, after (V)
+     - 0.17
+     - 0.14
+     - 0.21
+   * - recovery, after (% FS)
+     - 0.11
+     - 0.30
+     - 0.12
+
+Over-range on its own now adds only the static drain-source voltage of the
+gate sense device XMSEN at ss_cold (1.89 V), so the clamp stays where it is.
+At ff_hot, where vdd is 1.978 V at the cell, every remaining excess is a
+kick of up to 38 mV past a rail for under 100 ps on a node that a
+minimum-length gate or switch drives (gate_down, link, release, bottom_low),
+in range and over range alike. The row stays pending at ff_hot with a best of 2.02 V.
 
 Layout
 ------

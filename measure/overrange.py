@@ -8,7 +8,8 @@ from measure.waves import MeasureError, post, read_table, value_at
 
 CELL_NETLIST = Path(__file__).resolve().parent.parent / "cells" / "sample_hold.spice"
 FULL_SCALE = 0.5  # volts of held sample
-WATCHED = (0, 1, 2, 3)  # cells whose inner nodes the bench writes
+OVER_RANGE = (0, 1)  # cells that hold the windows run into the clamp
+IN_RANGE = (2, 3)  # cells that hold in-range windows after them
 AFTER = {2: 6, 3: 7, 4: 6, 5: 7}  # cell after the over-range, and its steady reference
 HELD_AT = 355e-9
 
@@ -37,15 +38,15 @@ def node_column(node, cell, ports):
     if node == "vss":
         return None
     if node in ports:
-        return {"hold": "out_a" if cell % 2 == 0 else "out_b", "top": f"top{cell}", "vsh": "vsh", "vdd": "vdd"}[node]
+        return {"integrator_out": "out_a" if cell % 2 == 0 else "out_b", "top": f"top{cell}", "vsh": "vsh", "vdd": "vdd"}[node]
     return f"xh{cell}.{node}"
 
 
-def stress(table, ports, transistors):
-    """Largest gate-source, gate-drain and drain-source voltage, and largest forward bias of a source or drain junction."""
+def stress(table, ports, transistors, cells):
+    """Largest gate-source, gate-drain and drain-source voltage in the cells, and largest forward bias of a source or drain junction."""
     worst, forward = 0.0, -np.inf
     zero = np.zeros_like(table["time"])
-    for cell in WATCHED:
+    for cell in cells:
         for name, *nodes, polarity in transistors:
             columns = [node_column(node, cell, ports) for node in nodes]
             missing = [column for column in columns if column is not None and column not in table]
@@ -73,12 +74,16 @@ def recovery(table):
 
 
 def analyse(table, netlist_text):
+    """Figures as name and value pairs. stress_v comes twice, the in-range cells' worst first, so
+    that the one row holds both."""
     ports, transistors = devices(netlist_text)
-    worst, forward = stress(table, ports, transistors)
-    figures = {"stress_v": worst, "forward_v": forward,
-               "out_peak_v": float(max(np.max(table["out_a"]), np.max(table["out_b"])))}
-    figures |= recovery(table)
-    return figures
+    in_range, forward_in_range = stress(table, ports, transistors, IN_RANGE)
+    over_range, forward_over_range = stress(table, ports, transistors, OVER_RANGE)
+    figures = [("stress_in_range_v", in_range), ("stress_over_range_v", over_range),
+               ("stress_v", in_range), ("stress_v", over_range),
+               ("forward_v", max(forward_in_range, forward_over_range)),
+               ("out_peak_v", float(max(np.max(table["out_a"]), np.max(table["out_b"]))))]
+    return figures + list(recovery(table).items())
 
 
 def columns():

@@ -78,7 +78,9 @@ def integral(time, value, start, end):
 
 
 def print_figures(figures):
-    for name, number in figures.items():
+    """Each figure as 'name = value', from a mapping or from pairs, which may repeat a name."""
+    pairs = figures.items() if hasattr(figures, "items") else figures
+    for name, number in pairs:
         if not math.isfinite(number):
             raise MeasureError(f"{name} is not a finite number")
         print(f"{name} = {number:.6g}")
