@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import json
 import os
@@ -138,9 +137,8 @@ def run(proof=True):
     pdk_root = os.environ.get("PDK_ROOT")
 
     # block runs and the proof pulse on transistors
-    # With the proof, one deck at a time, since signoff gives each bench one
-    # core. Without it, the two block decks run side by side: the bench is
-    # short and replays alone as a planted fault, where cores are free.
+    # One deck at a time, since signoff gives each bench one core. Decks run
+    # side by side took twice the processor time each.
     schedule = proof_schedule()
     decks = {
         "integrator": body_of(BENCHES / "model_integrator.sp", pdk_root),
@@ -152,10 +150,8 @@ def run(proof=True):
     names = {name: measure_names(body) for name, body in decks.items()}
     if proof:
         names["noise"] = ["noise_done"]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1 if proof else len(decks)) as pool:
-        runs = {name: pool.submit(simulate, folder, name, f"model {name} run", header, netlist, body, names[name])
-                for name, body in decks.items()}
-        values = {name: run.result() for name, run in runs.items()}
+    values = {name: simulate(folder, name, f"model {name} run", header, netlist, body, names[name])
+              for name, body in decks.items()}
 
     integrators = integrator_parameters(values["integrator"])
     read_path = read_parameters(values["read"])
