@@ -10,9 +10,9 @@
 * KLU cuts the run time by a fifth on this many devices. The time step's
 * error bound scales with the charge on the integrating capacitors, so at the
 * sign-off's reltol of 1e-4 A's gain moved by up to 0.05 % between runs that
-* change only B's code, and at 3e-5 by up to 0.018 %. At 1e-5 it repeats
-* within about 0.003 %.
-.options klu reltol=1e-5
+* change only B's code. At 3e-5 it moves by up to 0.018 %, for a third more
+* run time; 1e-5 holds it within 0.003 % but costs half as much again.
+.options klu reltol=3e-5
 
 * PARAMETERS
 * Two constant levels in parts of this corner's full scale. Windows 2 and 3
