@@ -31,6 +31,7 @@ Block diagram
 
     bias: beta multiplier with start-up, feeds OTA A, OTA B and the follower
     sequencer: sel, dump_a, dump_b, smp[7:0], rd[7:0], rdrst, valid, busy
+    to the sub-channel's pins sel, dump_a, dump_b, smp0 to smp7, rd0 to rd7, rdrst
 
 Pins
 ----
@@ -69,19 +70,21 @@ drive the sub-channel's control pins.
      - 0.49 V, 60 mV below vcm
      - takes the tracking charge; source at most 2 kOhm with at least
        10 nF to vss at the pin
-   * - clk, trig, rst_n, k[2:0]
+   * - clk, rst_n, trig, k[2:0]
      - input
      - CMOS logic at vdd
      - to the sequencer; trig is asynchronous, and a pulse of 2 ns is never
-       missed
-   * - sel, dump_a, dump_b, smp[7:0], rd[7:0], rdrst
+       missed; k must be static while the sequencer is armed
+   * - sel, dump_a, dump_b, smp0 to smp7, rd0 to rd7, rdrst
      - input
      - CMOS logic at vdd
-     - from the sequencer through buffer cells, edges of 0.2 to 0.5 ns
-   * - trim[4:0]
+     - from the sequencer (its smp[7:0] and rd[7:0]) through buffer cells,
+       edges of 0.2 to 0.5 ns
+   * - trim0 to trim4
      - input
      - static CMOS logic
-     - integrator B's capacitor code, centre 16
+     - integrator B's capacitor code, trim4 the most significant bit; centre
+       code 16 is trim4 alone
    * - out
      - output
      - about 0.65 to 1.35 V
@@ -95,7 +98,41 @@ drive the sub-channel's control pins.
 Full scale is 0.5 V of held sample on the 1 pF hold capacitor at every
 corner. The input charge that reaches full scale moves with the corner,
 because the input resistors and the integrating capacitors each move by
-about 12 %.
+about 12 %. The table gives the transfer as the proof bench measures it at
+out, per charge drawn from in over one 40 ns window. Half of that charge
+flows through the integrating branch and half through the branch steered to
+vdump, since both input resistors carry their current at all times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Transfer
+     - tt
+     - ss_cold
+     - ff_hot
+   * - input resistance at in, both resistors in parallel to the
+       virtual-ground level
+     - 501 Ohm
+     - 560 Ohm
+     - 438 Ohm
+   * - charge from in for a full-scale window, A and B
+     - 4.59, 4.58 pC
+     - 5.22, 5.19 pC
+     - 3.95, 3.95 pC
+   * - conversion gain at out, A and B
+     - 95.7, 95.3 mV/pC
+     - 85.2, 84.8 mV/pC
+     - 107.0, 106.6 mV/pC
+   * - pedestal at out with zero input, A and B
+     - 763.2, 763.3 mV
+     - 856.7, 856.8 mV
+     - 675.6, 675.5 mV
+
+The input resistance comes from the core's run (each resistor 1002, 1120
+and 876 Ohm), the rest from the proof bench's calibration of the same run.
+The calibration level is a constant input of 60 % of this corner's full
+scale held over four windows, after four windows at zero input.
 
 Operating conditions
 --------------------
@@ -158,6 +195,18 @@ the second period. **The digitizer must sample out 39 ns after rd rises,
 read is destructive. A trigger during the read-out or during the refill of
 the eight cells that follows is ignored and counted as dead time.
 
+Trim code
+---------
+
+B's integrating capacitor is the main capacitor C_M plus the code times one
+2 by 2 um MIM unit C_u (9.2 fF), and A's is C_M plus a fixed 16 units, so
+code 16 (trim4 alone at vdd) matches A by design. trim4 switches 16 units,
+trim3 8, trim2 4, trim1 2 and trim0 one. A higher code adds capacitance to B
+and lowers B's gain, by about 0.22 % of its gain per unit as drawn in the
+schematic; the extracted steps are larger, because each bit's switch node
+adds its own capacitance (the core's run reports them). The trim search
+therefore moves the code up while B's gain is above A's.
+
 Calibration a user makes
 ------------------------
 
@@ -166,7 +215,9 @@ Calibration a user makes
   pedestals cancel, and search B's code from 16 in five binary steps. Then
   try the neighbouring code across the zero crossing and keep the code with
   the smaller A/B error, because the binary search alone leaves up to one
-  step (0.229 %). The trim range is -3.66 to +3.43 %. `trim/` holds the
+  step. From the core's extracted capacitances at tt, B's gain against
+  code 16 moves by +3.8 % at code 0 and by -3.5 % at code 31, and a step is
+  0.12 % from code 15 to 16 and 0.26 % from 16 to 17. `trim/` holds the
   procedure as it runs on the transistor netlist.
 - **Pedestal and gain.** Read every cell with zero input over four windows
   to get its pedestal, and with a known constant level to get its gain.
@@ -177,8 +228,10 @@ Calibration a user makes
 Electrical characteristics
 --------------------------
 
-Every figure here comes from one ``signoff run signoff/subchannel.toml``,
-the run that CI makes, with the OTA and the integrator core simulated from
+Every figure here comes from one clean-clone run of ``.ci/run``, whose
+``signoff run`` of ``signoff/subchannel.toml``, ``signoff/ota.toml`` and
+``signoff/integrator_core.toml`` simulated the OTA and the integrator core
+from the OTA and the integrator core simulated from
 their Magic layouts extracted with capacitance only and the other blocks
 from their schematic netlists with junction areas and estimated wire loads
 ("extracted" below, for a bench that holds a drawn block; the droop bench
@@ -197,57 +250,63 @@ specification's, except the rows marked as the project's own.
      - From
    * - held samples of the proof pulse, summed, against the source charge
      - at most 0.5 % at tt, 1 % at every corner
-     - 0.022 %
-     - 0.229 %
-     - 0.409 %
+     - 0.025 %
+     - 0.220 %
+     - 0.396 %
      - extracted
    * - worst single window of the proof pulse (reported)
      -
-     - 0.034 % FS
-     - 0.130 % FS
-     - 0.076 % FS
+     - 0.018 % FS
+     - 0.096 % FS
+     - 0.061 % FS
      - extracted
    * - held-sample integral nonlinearity, 2 to 100 % FS
      - at most 0.5 % FS
-     - 0.050 % FS
-     - 0.082 % FS
-     - 0.117 % FS
+     - 0.038 % FS
+     - 0.097 % FS
+     - 0.086 % FS
      - extracted
    * - charge diverted at a handover, constant input
      - at most 0.5 %
-     - 0.028 %
-     - 0.014 %
-     - 0.056 %
+     - 0.123 %
+     - 0.021 %
+     - 0.268 %
      - extracted
    * - held-sample droop over 10 us
      - at most 1 mV at ff_hot
      -
      -
-     - 0.140 mV
+     - 0.126 mV
      - schematic
    * - A/B gain error after trim, 20 mismatch samples at ss_cold
      - within 0.2 % for 19 of 20
      -
-     - -0.064 to 0.158 %, 20 of 20
+     - -0.099 to 0.079 %, 20 of 20
      -
      - extracted
    * - A/B gain error at code 16, untrimmed (reported)
      -
      -
-     - -0.63 to 1.69 %
+     - -1.53 to 0.85 %
      -
      - extracted
    * - A/B pedestal difference (reported)
      -
      -
-     - -45.3 to 41.9 mV
+     - -20.5 to 37.6 mV
+     -
+     - extracted
+   * - spread of A's gain over the codes of one trim search (reported)
+     -
+     -
+     - 0.0028 to 0.021 %
      -
      - extracted
    * - integrator-loop phase margin
      - at least 55 deg
-     - 74.7 deg
-     - 81.1 deg
-     - 68.8 deg
+     - 74.9 deg
+     - 81.3 deg
+     - 69.1 deg
      - extracted
    * - bias start-up after the supply ramp
      - at most 5 us
@@ -263,53 +322,78 @@ specification's, except the rows marked as the project's own.
      - extracted
    * - out against its settled value at the digitizer's instant (project row)
      - at most 0.25 mV
-     - 0.062 mV
+     - 0.060 mV
      - 0.070 mV
-     - 0.072 mV
+     - 0.071 mV
      - extracted
    * - held sample after a strobe 2 ns late against the reset request (project
        row)
      - at most 0.1 % FS
-     - 0.003 % FS
-     - 0.018 % FS
-     - 0.026 % FS
+     - 0.004 % FS
+     - 0.007 % FS
+     - 0.006 % FS
      - extracted
-   * - worst S&H device voltage through an over-range window (project row)
+   * - worst S&H device voltage, cells after and cells through an
+       over-range window (project row)
      - at most 1.98 V
-     - 2.09 V
-     - 2.13 V
-     - 2.18 V
-     - extracted, **not met**
+     - 1.83, 1.84 V
+     - 1.68, 1.90 V
+     - 2.015, 2.016 V
+     - extracted, **not met** at ff_hot
    * - worst S&H junction forward bias through an over-range window (project
        row)
      - at most 0.3 V
      - 0.17 V
      - 0.14 V
-     - 0.22 V
+     - 0.21 V
      - extracted
    * - windows after an over-range window (project row)
      - at most 0.5 % FS
-     - 0.11 % FS
-     - 0.23 % FS
-     - 0.11 % FS
+     - 0.033 % FS
+     - 0.22 % FS
+     - 0.020 % FS
      - extracted
    * - model against transistors, proof pulse, worst held sample
      - at most 0.5 % FS
-     - 0.160 % FS
-     - 0.034 % FS
-     - 0.168 % FS
+     - 0.169 % FS
+     - 0.070 % FS
+     - 0.219 % FS
      - model against extracted
+   * - OTA DC gain into the integrator's load, the lower of the quiescent
+       output and 1.05 V (the OTA's own run)
+     - at least 60 dB
+     - 71.1 dB
+     - 70.5 dB
+     - 64.9 dB
+     - OTA extracted
+   * - systematic A/B error of the core at code 16, without mismatch (the
+       core's own run)
+     - at most 0.05 %
+     - 0.019 %
+     - 0.018 %
+     - 0.020 %
+     - core extracted
+   * - A/B of the core at codes 15 and 17 (reported)
+     -
+     - -0.163, 0.278 %
+     - -0.184, 0.289 %
+     - -0.141, 0.269 %
+     - core extracted
 
-The over-range row is the project's own, from the design review of the first
-whole circuit. A pulse above full scale drives the integrator output into its
-clamp near 1.4 V, and the sample and hold's slow timing gates then overshoot
-vdd, so one device sees up to 2.18 V at ff_hot for a few ns. Three attempts
-at it are recorded in ``doc/failures.rst``; the row stays open. The samples
-that follow an over-range window stay within 0.23 % FS of steady ones.
+The over-range rows are the project's own, from the design review of the
+first whole circuit. A pulse above full scale drives the integrator output
+into its clamp near 1.4 V. The worst device voltage is met at tt and ss_cold.
+At ff_hot, where vdd is 1.978 V at the cell, minimum-length gates in the
+sample and hold kick their outputs up to 38 mV past a rail for under 100 ps
+at every tracking start, so one device sees 2.02 V, in range and over range
+alike; four attempts at it are recorded in ``doc/failures.rst`` and the row
+stays open. The figure counts the cell's own transistors, not those inside
+its logic gates. The samples that follow an over-range window stay within
+0.22 % FS of steady ones.
 
-At ff_hot every window of a pulse reads about 0.05 % FS below the pedestal
-that the zero-input calibration gives. The cause is not isolated yet; the
-drift of vsh through its 20 us source filter is suspected.
+An earlier run showed every window of a pulse at ff_hot about 0.05 % FS
+below the pedestal that the zero-input calibration gives; the cause was not
+isolated, and this run was not examined for it.
 
 Noise
 -----
@@ -376,9 +460,9 @@ simulations at the same corner.
    * - bias of D on a 500 keVee reference neutron after the user's
        calibration, of the neutron-gamma separation (project row)
      - at most 2 %
-     - 0.027 %
-     - 0.075 %
-     - 0.32 %
+     - 0.021 %
+     - 0.021 %
+     - 0.37 %
    * - figure of merit at 450 to 550 keVee, free-running clock (stretch)
      - at least 1.27
      - 0.73
@@ -410,15 +494,53 @@ Logic
    * - routing and DRC violations after the stock OpenROAD flow on sky130hd
      - 0
      - 0
-   * - worst setup slack, slow and fast Liberty, 5 % derate
+   * - worst setup slack, ss -40 C, ff -40 C and ss 100 C Liberty, 5 % derate
      - at least 0 ns
-     - 0.887 ns
-   * - worst hold slack, slow and fast Liberty, 5 % derate
+     - 0.887 ns (0.987 ns at ss 100 C)
+   * - worst hold slack, the same corners
      - at least 0 ns
      - 0.252 ns
 
 The routed sequencer is 83 by 83 um with 224 logic cells. Its worst setup
 path is the trigger's crossing into the clock domain, held to 2 ns.
+
+Matching as drawn
+-----------------
+
+The OTA and the integrator core are drawn in Magic. In the core each input
+resistor is two 7.56 um strips of res_high_po_5p73 in series, drawn dummy,
+A, B, B, A, dummy in one guard ring. The main capacitors are a ten by six
+array of 11 by 11 um MIM units in a ring of dummies, columns A B B A B A A
+B, with B's units A's image under a half turn. The trim array beside it is
+eight columns of ten 2 by 2 um units with dummy rows and columns on vss;
+B's 16-unit bit and A's fixed 16 units stand B16 A A B16 in the middle, and
+the 8-, 4- and 2-unit bits are split between two columns that are each
+other's image under a half turn. vss shields part the node lines and buses,
+and both summing pins leave the core at mirror places. The core's run prints
+the centroid offsets from the built GDS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Devices
+     - Against
+     - Centroid offset
+   * - R_A's strips
+     - R_B's strips
+     - 0
+   * - C_A's units
+     - C_B's units
+     - 0
+   * - B's 16-unit bit
+     - A's fixed 16 units
+     - 0
+   * - 8-, 4- and 2-unit bits
+     - the trim array's centre
+     - 0
+   * - 1-unit bit
+     - the trim array's centre
+     - 22.6 um
 
 Curves
 ------

@@ -263,6 +263,8 @@ names the part of the work that will add it.
        reltol times the charge on the integrating capacitor.
      - the main figure known only to half its 0.2 % bar
      - The trim deck runs at reltol 3e-5, and each code is simulated once.
+       The spread is at most 0.018 %, above the 0.01 % aimed at; reltol
+       1e-5 reaches 0.003 % for half as much again of the trim's run time.
      - trim_gain_a_spread, reported for each of the 20 samples.
    * - 28
      - On a clean clone make sim stopped at once (no layout), make test
@@ -280,7 +282,8 @@ names the part of the work that will add it.
      - The handover and INL benches run the whole sub-channel on the
        sequencer's pattern from sources, without its co-simulation, which
        doubles the time points; the INL's acquisitions run back to back; the
-       trim simulates each code once; the longest benches start first.
+       trim simulates each code once; the model's decks run one at a time.
+       The run still costs more than 120 core-minutes.
      - the per-bench cost table in the README, from the clean-clone run.
    * - 30
      - The flow timed the sequencer at ss and ff at -40 C only, and some
@@ -301,3 +304,13 @@ names the part of the work that will add it.
      - a name that misleads a user of the cell
      - The port is integrator_out.
      - every bench that instantiates the cell.
+   * - 33
+     - The datasheet lacked the full-scale input charge at each corner, the
+       conversion gain and pedestal at out, the input resistance, the
+       calibration level, the trim bits' order and sense, that k must be
+       static while the sequencer is armed, and the OTA's and the core's
+       rows, and named some ports otherwise than the netlist.
+     - a user of the IP cannot set up the chip from the datasheet
+     - The datasheet gives each, from the clean-clone run, and names the
+       ports as the netlist does.
+     - the clean-clone run that the datasheet names.

@@ -196,16 +196,25 @@ Benches
 - A 0.5 ns step in the model's integrator and reduced proof decks moved the
   agreement at ff_hot from 0.17 to 0.34 % FS and saved little time, so both
   keep their 0.1 ns step. Running the model bench's four decks side by side
-  slowed the whole run, because signoff counts each bench as one job; only
-  the short discrimination bench runs its two decks side by side.
+  slowed the whole run, because signoff counts each bench as one job. The
+  discrimination bench's two decks side by side took twice the processor
+  time each (226 against 118 s at tt), so they too run one at a time now.
 
 - Within one trim search A's gain moved by up to 0.05 % between runs that
   changed only B's code, and by 0.089 % with the earlier drawing of the
   core. The time step's error bound is reltol times the charge on the
   integrating capacitor, near 1.6 pC at full scale, so at the sign-off's
   reltol of 1e-4 every step may leave about 0.01 % of it. The trim deck runs
-  at reltol 3e-5 now, and the spread is 0.005 % for a third more run time;
-  trtol 1 gave 0.0024 % for half as much again.
+  at reltol 3e-5 now, and the spread is at most 0.018 % over the 20 samples
+  for a third more run time. reltol 1e-5 or trtol 1 hold it within 0.003 %
+  on the samples tried, but each costs half as much again, which the
+  sign-off's budget does not allow yet.
+- Device bypass (ngspice's bypass option) halved the trim deck's run time
+  and cut the proof's and the INL's by a quarter, with their figures within
+  0.03 % of runs without it. In the whole sign-off run it moved the skew
+  bench's figure at ss_cold from 0.007 to 0.39 % FS, past its 0.1 % limit,
+  and the first code of eleven trim searches by up to 0.08 % in A's gain,
+  with a pedestal 1.4 mV off. Bypass is off everywhere.
 - A trim deck that took B's low level from B's first window after the start
   saved a fifth of its run time but moved the trimmed error by up to 0.04 %
   against the deck that waits for steady windows. The trim keeps its 350 ns.

@@ -22,42 +22,45 @@ The technique that sets the design apart is virtual-ground steering with a boots
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/subchannel.toml` of these sources, the run that `.ci/run` makes, and each figure names whether it comes from the model, the schematic or an extracted layout. The OTA and the integrator core were simulated from their Magic layouts, extracted with capacitance only; the bias, switches, sample and hold cells and buffer from their schematic netlists with junction areas and estimated wire loads. "Extracted" below means that mix, in a bench that holds at least one drawn block; the droop bench holds none. The one project row still open stands in `signoff/pending`, so the sub-channel's run ends SIGNOFF OPEN. The OTA's and the core's own runs end SIGNOFF PASS. The datasheet (`doc/datasheet.rst`) gives the same figures for a user of the IP.
+Every figure below comes from one clean-clone `.ci/run` of these sources (its `signoff run signoff/subchannel.toml`, `signoff/ota.toml` and `signoff/integrator_core.toml`), and each figure names whether it comes from the model, the schematic or an extracted layout. The OTA and the integrator core were simulated from their Magic layouts, extracted with capacitance only; the bias, switches, sample and hold cells and buffer from their schematic netlists with junction areas and estimated wire loads. "Extracted" below means that mix, in a bench that holds at least one drawn block; the droop bench holds none. The OTA's and the core's runs end SIGNOFF PASS. The sub-channel's run ends SIGNOFF OPEN, because one project row, overrange_stress, is missed at ff_hot and stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures for a user of the IP.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| function_tt, held samples of the proof pulse summed against the source charge | at most 0.5 % | 0.022 | | | extracted | met |
-| function_all, the same at every corner | at most 1 % | 0.022 | 0.229 | 0.409 | extracted | met |
-| worst single window of the proof, against its charge (reported) | | 0.034 | 0.130 | 0.076 % FS | extracted | reported |
+| function_tt, held samples of the proof pulse summed against the source charge | at most 0.5 % | 0.025 | | | extracted | met |
+| function_all, the same at every corner | at most 1 % | 0.025 | 0.220 | 0.396 | extracted | met |
+| worst single window of the proof, against its charge (reported) | | 0.018 | 0.096 | 0.061 % FS | extracted | reported |
 | supply_current, whole acquisition and read-out | at most 3.4 mA at tt | 2.72 | | | extracted | met |
-| inl, held-sample nonlinearity, 2 to 100 % FS, eight levels a side | at most 0.5 % FS | 0.050 | 0.082 | 0.117 | extracted | met |
-| handover, charge diverted at a handover, constant input | at most 0.5 % | 0.028 | 0.014 | 0.056 | extracted | met |
-| droop, held sample over 10 us | at most 1 mV at ff_hot | | | 0.140 | schematic | met |
-| phase_margin, integrator loop | at least 55 deg | 74.7 | 81.1 | 68.8 | extracted | met |
+| inl, held-sample nonlinearity, 2 to 100 % FS, eight levels a side | at most 0.5 % FS | 0.038 | 0.097 | 0.086 | extracted | met |
+| handover, charge diverted at a handover, constant input | at most 0.5 % | 0.123 | 0.021 | 0.268 | extracted | met |
+| droop, held sample over 10 us | at most 1 mV at ff_hot | | | 0.126 | schematic | met |
+| phase_margin, integrator loop | at least 55 deg | 74.9 | 81.3 | 69.1 | extracted | met |
 | startup, bias settled after the supply ramp | at most 5 us | 0.0065 | 0.0099 | 0.0032 | extracted | met |
 | trim_match, 20 mismatch samples within 0.2 % after trim | at least 0.95 | | 1.00 | | extracted | met |
-| trim_error, after trim (reported) | | | -0.064 to 0.158 % | | extracted | reported |
-| untrimmed_error, at code 16 (reported) | | | -0.63 to 1.69 % | | extracted | reported |
-| pedestal_difference, A against B (reported) | | | -45.3 to 41.9 mV | | extracted | reported |
-| model_agreement, model against transistors, proof pulse, worst held sample | at most 0.5 % FS | 0.160 | 0.034 | 0.168 | model against extracted | met |
+| trim_error, after trim (reported) | | | -0.099 to 0.079 % | | extracted | reported |
+| untrimmed_error, at code 16 (reported) | | | -1.53 to 0.85 % | | extracted | reported |
+| pedestal_difference, A against B (reported) | | | -20.5 to 37.6 mV | | extracted | reported |
+| trim_gain_a_spread, A's gain over the codes of one search (reported) | | | 0.0028 to 0.021 % | | extracted | reported |
+| model_agreement, model against transistors, proof pulse, worst held sample | at most 0.5 % FS | 0.169 | 0.070 | 0.219 | model against extracted | met |
 | logic_bench, logic_checks, self-checking Verilator bench | 0 failures, at least 200 checks | 0 of 640012 | | | RTL | met |
 | logic_reset, unknown output bits after reset in Icarus | 0 | 0 | | | RTL | met |
 | flow_violations, routing and DRC after the stock flow | 0 | 0 | | | routed layout | met |
-| flow_setup_slack, flow_hold_slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.887, 0.252 | | | routed layout | met |
-| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.0027 | 0.018 | 0.026 | extracted | met |
-| read_settle, out against its settled value at the digitizer's instant (project row) | at most 0.25 mV | 0.062 | 0.070 | 0.072 | extracted | met |
-| overrange_stress, worst S&H device voltage through an over-range window (project row) | at most 1.98 V | 2.09 | 2.13 | 2.18 | extracted | open, pending |
-| overrange_forward, worst S&H junction forward bias (project row) | at most 0.3 V | 0.17 | 0.14 | 0.22 | extracted | met |
-| overrange_recovery, windows after an over-range window (project row) | at most 0.5 % FS | 0.11 | 0.23 | 0.11 | extracted | met |
-| discrimination_bias, bias of D on a reference neutron, of the neutron-gamma separation (project row) | at most 2 % | 0.027 | 0.075 | 0.32 | model from extracted blocks | met |
+| flow_setup_slack, flow_hold_slack, ss -40 C, ff -40 C and ss 100 C Liberty, 5 % derate | at least 0 ns | 0.887, 0.252 | | | routed layout | met |
+| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.0038 | 0.0068 | 0.0063 | extracted | met |
+| read_settle, out against its settled value at the digitizer's instant (project row) | at most 0.25 mV | 0.060 | 0.070 | 0.071 | extracted | met |
+| overrange_stress, worst S&H device voltage, cells after and cells through an over-range window (project row) | at most 1.98 V | 1.83, 1.84 | 1.68, 1.90 | 2.015, 2.016 | extracted | open, pending |
+| overrange_forward, worst S&H junction forward bias (project row) | at most 0.3 V | 0.17 | 0.14 | 0.21 | extracted | met |
+| overrange_recovery, windows after an over-range window (project row) | at most 0.5 % FS | 0.033 | 0.22 | 0.020 | extracted | met |
+| discrimination_bias, bias of D on a reference neutron, of the neutron-gamma separation (project row) | at most 2 % | 0.021 | 0.021 | 0.37 | model from extracted blocks | met |
 | noise, output noise per held sample, an estimate from .noise (stretch) | at most 300 uV | 599 | 498 | 644 | extracted | missed |
 | fom, figure of merit at 450 to 550 keVee (stretch) | at least 1.27 | 0.73 | 0.69 | 0.76 | model from extracted blocks | missed |
-| dc_gain, OTA alone into the integrator's load (block row) | at least 60 dB | 71.8 | 70.8 | 64.9 | OTA extracted | met |
-| core_mismatch, systematic A/B error of the core at code 16 (block row) | at most 0.05 % | 0.022 to 0.025 | | | core extracted | met |
+| dc_gain, OTA alone into the integrator's load (block row) | at least 60 dB | 71.1 | 70.5 | 64.9 | OTA extracted | met |
+| core_mismatch, systematic A/B error of the core at code 16 (block row) | at most 0.05 % | 0.019 | 0.018 | 0.020 | core extracted | met |
 
-The proof bench also prints the supply current at the other corners, 2.00 mA at ss_cold and 3.75 mA at ff_hot; the specification bounds it at typical only. The summing node stays within 54, 72 and 43 mV of vcm while integrating the inl bench's pulses (tt, ss_cold, ff_hot). The over-range clamp holds each integrator output near 1.38 to 1.40 V. overrange_stress is the project's own row from the design review; after three recorded attempts (`doc/failures.rst`, over-range stress) its worst case is the overshoot of the sample and hold's slow timing gates above vdd at ff_hot, and it stays open with its best figure.
+The proof bench also prints the supply current at the other corners, 2.00 mA at ss_cold and 3.75 mA at ff_hot; the specification bounds it at typical only. The summing node stays within 53, 73 and 43 mV of vcm while integrating the INL bench's pulses (tt, ss_cold, ff_hot). The over-range clamp holds each integrator output near 1.38 to 1.41 V.
 
-At ff_hot every window of a pulse reads about 0.05 % FS below the pedestal that the zero-input calibration gives. We have not isolated the cause; the drift of vsh through its 20 us source filter is suspected. The figure is inside every row and is left as it is.
+overrange_stress is the project's own row from the design review. The sample and hold's slow timing gates no longer drive its switches, so the 0.2 V overshoot above vdd at every tracking start is gone, and the row is met at tt and ss_cold. At ff_hot, where vdd is 1.978 V at the cell, kicks of up to 38 mV past a rail for under 100 ps on nodes that minimum-length gates drive leave 2.02 V, in range and over range alike; after four recorded attempts (`doc/failures.rst`, over-range stress) the row stays open with that figure. The bench's measure reads the cell's own transistors and not those inside its logic gates.
+
+Some figures moved in this revision, and the README gives each at its new value. The sample and hold's new timing gates and the reduced handover and INL benches moved the handover figure at 10 % of full scale from 0.028 / 0.014 / 0.056 to 0.123 / 0.021 / 0.268 % (tt, ss_cold, ff_hot). That figure is the difference of two charges of 2.4 pC, and it moved by up to 0.15 % with only the control sources changed, so it is read to about 0.1 % there. INL moved from 0.050 / 0.082 / 0.117 to 0.038 / 0.097 / 0.086 % FS, the function rows by at most 0.02 %, and the trim's reported figures with the redrawn core. The ff_hot offset of every window against the zero-input pedestal (about 0.05 % FS) that earlier runs showed was not looked at again.
 
 The two stretch rows are missed. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient: the integrator's output spectrum is weighted by the 40 ns window between its reset and its sample, and the follower's spectrum, referred to its input, and the kT/C of both capacitors are added. The OTA's broadband noise and the bias block's current noise in the follower lead it (`doc/failures.rst`, model and noise). The figure of merit is the model's, with those noise terms, on synthetic pulses whose phase in the 40 ns window is free.
 
@@ -69,11 +72,11 @@ Both plots are made by `doc/plots.py` from the same run's waveforms.
 
 ### The model
 
-The model (`model/`) gives each held sample as the pedestal plus the gain times the window charge, less the charge lost at the handovers and the charge the loop has not yet let through, plus the read path's measured nonlinearity and the droop until the read. Its bench (`python3 -m model.bench`) takes those parameters at each corner from three short block runs (the integrator pair with its switches, one cell read through the follower, and the noise deck), then simulates the proof pulse on transistors in a reduced deck (the pair with its switches, two cells, the follower and the bias, four acquisitions of two windows each) and compares each held sample with the model's. The same parameters give the noise terms, the discrimination parameter D (early and late sums over the eight samples) and its figure of merit on synthetic gamma and neutron populations. A second bench, `python3 -m model.bench --discrimination`, makes the integrator and read block runs alone, side by side, and prints the bias of D, so that the planted fault aimed at it replays in about a minute a corner. The pulse constants of the synthetic populations are partly assumed values, labelled so in `model/signal.py`.
+The model (`model/`) gives each held sample as the pedestal plus the gain times the window charge, less the charge lost at the handovers and the charge the loop has not yet let through, plus the read path's measured nonlinearity and the droop until the read. Its bench (`python3 -m model.bench`) takes those parameters at each corner from three short block runs (the integrator pair with its switches, one cell read through the follower, and the noise deck), then simulates the proof pulse on transistors in a reduced deck (the pair with its switches, two cells, the follower and the bias, four acquisitions of two windows each) and compares each held sample with the model's. The same parameters give the noise terms, the discrimination parameter D (early and late sums over the eight samples) and its figure of merit on synthetic gamma and neutron populations. A second bench, `python3 -m model.bench --discrimination`, makes the integrator and read block runs alone and prints the bias of D, so that the planted fault aimed at it replays in about two minutes a corner. The pulse constants of the synthetic populations are partly assumed values, labelled so in `model/signal.py`.
 
 ### The sequencer
 
-The sequencer is checked by a Verilator bench (`tests/rtl/sequencer_check.cpp`) against its own reference model, with seeded random triggers, k values and resets, 640012 checks, and by an Icarus test that resets it at six points of operation and counts unknown output bits. The stock OpenROAD flow on sky130hd (`flow/run.sh`) routes it with `CORNERS = slow fast` on an 83 by 83 um die, 224 logic cells; `measure/flow.py` times each corner again in OpenSTA from the final netlist and parasitics.
+The sequencer is checked by a Verilator bench (`tests/rtl/sequencer_check.cpp`) against its own reference model, with seeded random triggers, k values and resets, 640012 checks, and by an Icarus test that resets it at six points of operation and counts unknown output bits. The stock OpenROAD flow on sky130hd (`flow/run.sh`) routes it with `CORNERS = slow fast slow_hot` (ss -40 C 1.60 V, ff -40 C 1.95 V and ss 100 C 1.60 V) on an 83 by 83 um die, 224 logic cells; `measure/flow.py` times each corner again in OpenSTA from the final netlist and parasitics. The worst setup slack is 0.887 ns at ss -40 C (0.987 ns at ss 100 C), the worst hold slack 0.252 ns at ff -40 C.
 
 ### Planted faults
 
@@ -84,15 +87,31 @@ Each is a patch that signoff applies to a copy, and each is caught.
 | `tests/faults/reset_ignores_opened.patch` | the reset request ignores the cells' opened signals | reset_after_open |
 | `tests/faults/swapped_trim_bits.patch` | two trim bits swapped on their bus in the core's layout script | LVS of `signoff/integrator_core.toml` |
 | `tests/faults/k_off_by_one.patch` | the sequencer's tail count starts at zero | logic_bench |
-| `tests/faults/read_strobe_copied.patch` | cell 1's read channel takes cell 0's strobe | discrimination_bias (225 % of the separation at ff_hot) |
+| `tests/faults/read_strobe_copied.patch` | cell 1's read channel takes cell 0's strobe | discrimination_bias (226 % of the separation at ff_hot) |
 
 ### Where the CI time goes
 
-The clean-clone `.ci/run` of these sources, with an empty HOME, took 23.8 minutes on 8 cores. A run of nearly the same sources an hour before took 30.0 minutes on the same machine, with the same figures, so the machine's speed moves the time by about a quarter, and the 30-minute aim has little margin. The proof and the INL bench take 12 to 13 minutes a corner (six runs), the trim search about 40 core-minutes over its 20 samples, the handover bench about 8 minutes a corner, the model bench about 4 to 5 minutes a corner and the discrimination bench about one, its two block decks side by side, the over-range bench about 2.3 minutes a corner, and the flow 1.5 minutes on two cores. signoff starts the handover bench only after the trim samples, so it sets the end of the run; the three planted faults of the sub-channel replay after it, the longest being the discrimination bench at each corner. Layout, DRC, LVS and extraction of the two drawn cells, the Icarus test and pytest take under two minutes together.
+The clean-clone `.ci/run` of these sources, with an empty HOME, took 25.9 minutes on 8 cores and 169 processor-minutes. The sub-channel's benches took 21.5 minutes of it and its three planted faults 3.6; the OTA's and the core's runs, the layout, the Icarus test and pytest took under two minutes together. The table gives each bench's cost in that run, as the time each of its runs held one core (the flow holds two), with eight runs side by side. Runs alone go faster: the proof at tt took 611 s alone against 848 s here.
+
+| Bench | Runs | tt | ss_cold | ff_hot | Core-seconds |
+|---|---|---|---|---|---|
+| trim | 20 samples at ss_cold | | 3334 | | 3334 |
+| proof | 3 | 848 | 938 | 735 | 2521 |
+| inl | 3 | 344 | 313 | 374 | 1030 |
+| model | 3 | 280 | 319 | 310 | 908 |
+| handover | 3 | 257 | 255 | 238 | 749 |
+| overrange | 3 | 127 | 145 | 114 | 386 |
+| discrimination | 3 | 122 | 126 | 117 | 365 |
+| flow | 1, on 2 cores | 243 | | | 243 |
+| skew, read_settle, startup, loop, droop, noise, rtl | 19 | | | | 284 |
+| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 442 |
+| total | | | | | 10262 (171 core-minutes) |
+
+The sign-off therefore still costs more than its budget of 120 core-minutes, and `.ci/run` more than 20 minutes on 8 cores; on 2 cores it would take about 90 minutes. Against the 205 core-minutes and 31.6 minutes before this revision, the handover and INL benches run the sequencer's pattern from sources and skip its co-simulation, which doubled their time points (handover 351 against 214 s and INL 676 against 287 s at tt, the old and new decks run side by side); the INL's two acquisitions run back to back (2135 in place of 2800 ns); the trim simulates each code once (five runs a sample in place of six); and the model's decks run one at a time. The trim deck runs at reltol 3e-5, which costs a third more than before but holds A's gain within 0.021 % across a search. signoff schedules its runs in the order of the rows, so the twenty trim samples start before the handover and model benches.
 
 ### Crossings
 
-Before the corners counted as closed we ran each block's shortest bench once at six crossings of process, supply, temperature and passives (`make crossings`, outside CI). `doc/corners.rst` gives the table. Every specification row held there; overrange_stress failed at five of the six, as it does at the locked corners.
+Before the corners counted as closed we ran each block's shortest bench once at six crossings of process, supply, temperature and passives (`make crossings`, outside CI). `doc/corners.rst` gives the table of that run, made before this revision's sample and hold and core. Every specification row held there. Since then only the over-range bench was rerun at the six crossings: overrange_stress holds at the three 1.62 V crossings (at most 1.88 V) and misses at the three 1.98 V ones (2.02 to 2.04 V), as it does at ff_hot.
 
 ## Pins
 
@@ -104,8 +123,8 @@ Before the corners counted as closed we ran each block's shortest bench once at 
 | vdump | reference | 0.55 V, within 2 mV of vcm | takes up to 0.5 mA; source below 4 Ohm |
 | vsh | reference | 0.49 V, 60 mV below vcm | takes the tracking charge; source at most 2 kOhm with at least 10 nF to vss at the pin |
 | sel, dump_a, dump_b | input | logic | from the sequencer |
-| smp[7:0], rd[7:0], rdrst | input | logic | from the sequencer |
-| trim[4:0] | input | static logic | integrator B's capacitor code, centre 16 |
+| smp0 to smp7, rd0 to rd7, rdrst | input | logic | from the sequencer's smp[7:0] and rd[7:0] |
+| trim0 to trim4 | input | static logic | integrator B's capacitor code, trim4 the most significant bit, centre 16 |
 | out | output | about 0.65 to 1.35 V | drives the 2 pF digitizer; the digitizer samples out 39 ns after rd rises, 1 ns before valid falls |
 
 Full scale is 0.5 V of held sample on C_h at every corner. vsh sits 60 mV below vcm so that an idle sample stays near +60 mV even with OTA offset, where the sampling switch leaks least.
@@ -117,9 +136,21 @@ The two matching-critical blocks are drawn as leaf cells in Magic, each by a sho
 | Cell | Script | Size | What is matched |
 |---|---|---|---|
 | `ota` | `layout/ota.tcl` | 66 by 60 um, 3988 um2 | input pair and mirror interdigitated with dummies, compensation capacitor beside the second stage; drawn once and placed twice |
-| `integrator_core` | `layout/integrator_core.tcl` | 37402 um2 | R_A and R_B interdigitated with dummy strips; both main capacitors, A's fixed trim units and B's binary trim units in one common-centroid array with a ring of dummies; B's trim switches beside it |
+| `integrator_core` | `layout/integrator_core.tcl` | 308.5 by 128.0 um, 39492 um2 | both input resistors, both main capacitors, A's fixed trim units and B's trim bank with its switches |
 
-Each cell has its own configuration, `signoff/ota.toml` and `signoff/integrator_core.toml`, which run DRC in KLayout and Magic, LVS and a capacitance-only extraction, and hold one row on the block alone at the three corners (dc_gain and core_mismatch in the table above). In `signoff/subchannel.toml` both cells carry their layout, so every whole-circuit bench, the loop and the trim search simulate them extracted. A planted fault in the core's layout script, two trim bits swapped on their bus, fails its LVS.
+The core is drawn for common centroids. Each input resistor is two 7.56 um strips of res_high_po_5p73 in series, drawn dummy, A, B, B, A, dummy in one guard ring; two strips of that length match one 16.4 um strip within 0.06 % at every corner. The main capacitors are a ten by six array of 11 by 11 um MIM units in a ring of dummies, columns A B B A B A A B, and B's units are A's image under a half turn about the centre of the units' dielectric. Beside it the trim array is eight columns of ten 2 by 2 um units with dummy rows and columns on vss. B's 16-unit bit and A's fixed 16 units stand B16 A A B16 in the middle, with vss shields where a column faces the other side's output strip. The 8-, 4- and 2-unit bits are split between two mixed columns that are each other's image under a half turn, and the 1-unit bit sits in the left one next to the middle row. B16's node bus runs over the bottom dummy row and A's over the top one, and vss lines part the node lines and buses, so A's output couples 0.09 fF into B16's node (1.59 fF before). Both summing pins leave the left edge at mirror places about the middle row, so the equal wire loads that the pair's netlist gives them hold.
+
+`measure/centroids.py` prints the centroid offsets from the built GDS in the core's sign-off run, once the GDS holds as many units of each kind as the extracted netlist.
+
+| Devices | Against | Centroid offset |
+|---|---|---|
+| R_A's strips | R_B's strips | 0 |
+| C_A's units | C_B's units | 0 |
+| B's 16-unit bit | A's fixed 16 units | 0 |
+| 8-, 4- and 2-unit bits | the trim array's centre | 0 |
+| 1-unit bit | the trim array's centre | 22.6 um (22.5 left, 2.0 below) |
+
+Each cell has its own configuration, `signoff/ota.toml` and `signoff/integrator_core.toml`, which run DRC in KLayout and Magic, LVS and a capacitance-only extraction, and hold one row on the block alone at the three corners (dc_gain and core_mismatch in the table above). The core's run also reports A/B at codes 15 and 17 and each trim bit's extracted step against the kit's own units. In `signoff/subchannel.toml` both cells carry their layout, so every whole-circuit bench, the loop and the trim search simulate them extracted. A planted fault in the core's layout script, two trim bits swapped on their bus, fails its LVS.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -129,7 +160,7 @@ Both pictures are drawn by `doc/layout_plot.py` from the built GDS.
 
 ## Blocks
 
-Each integrator output carries an over-range clamp (`output_clamp` in `cells/switches.spice`), a weak-inversion PMOS sense with a resistor and an NMOS sink, which holds the output near 1.38 to 1.40 V when a pulse exceeds full scale, so that the bootstrapped sampling switches are not driven to vdd. The read switch of each cell is 2.4 um wide, so out settles within 0.1 mV before the digitizer samples it at the slow corners.
+Each integrator output carries an over-range clamp (`output_clamp` in `cells/switches.spice`), a weak-inversion PMOS sense with a resistor and an NMOS sink, which holds the output near 1.38 to 1.40 V when a pulse exceeds full scale, so that the bootstrapped sampling switches are not driven to vdd. The read switch of each cell is 2.4 um wide, so out settles within 0.1 mV before the digitizer samples it at the slow corners. In each sample and hold the slow timing gates are plain inverters loaded by 20 fF of MIM, and only minimum-length gates drive its switches, so no switch gate is kicked far past a rail; its input port is named integrator_out.
 
 ## Layout of the sources
 
@@ -156,7 +187,7 @@ On a fresh machine with those tools, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the proof pulse at typical through the whole sub-channel and the sequencer, then a table of each held window against its window's charge in % of full scale, and the sum error; MAKE_SIM_TIME |
+| `make sim` | the main job: the proof pulse at typical through the whole sub-channel and the sequencer, then a table of each held window against its window's charge in % of full scale, and the sum error; 11.1 minutes in a clean clone on this machine, the layout and the venv included |
 | `make check` | the test command that `.ci/run` calls: builds the sequencer and the layout, runs the Icarus tests and pytest, then `signoff run` on each configuration in `signoff/` |
 
 | Other targets | What they do |
