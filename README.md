@@ -107,7 +107,7 @@ The clean-clone `.ci/run` of these sources, with an empty HOME, took 25.9 minute
 | planted faults (discrimination, skew, rtl replayed) | 7 | | | | 442 |
 | total | | | | | 10262 (171 core-minutes) |
 
-The sign-off therefore still costs more than its budget of 120 core-minutes, and `.ci/run` more than 20 minutes on 8 cores; on 2 cores it would take about 90 minutes. Against the 205 core-minutes and 31.6 minutes before this revision, the handover and INL benches run the sequencer's pattern from sources and skip its co-simulation, which doubled their time points (handover 351 against 214 s and INL 676 against 287 s at tt, the old and new decks run side by side); the INL's two acquisitions run back to back (2135 in place of 2800 ns); the trim simulates each code once (five runs a sample in place of six); and the model's decks run one at a time. The trim deck runs at reltol 3e-5, which costs a third more than before but holds A's gain within 0.021 % across a search. signoff schedules its runs in the order of the rows, so the twenty trim samples start before the handover and model benches.
+The sign-off therefore still costs more than its budget of 120 core-minutes, and `.ci/run` more than 20 minutes on 8 cores; on 2 cores it would take about 90 minutes. Against the 205 core-minutes and 31.6 minutes before this revision, the handover and INL benches run the sequencer's pattern from sources and skip its co-simulation, which doubled their time points (handover 351 against 214 s and INL 676 against 287 s at tt, the old and new decks run side by side); the INL's two acquisitions run back to back (2135 in place of 2800 ns); the trim simulates each code once (five or six runs a sample, in place of six); and the model's decks run one at a time. The trim deck runs at reltol 3e-5, which costs a third more than before but holds A's gain within 0.021 % across a search. signoff schedules its runs in the order of the rows, so the twenty trim samples start before the handover and model benches.
 
 ### Crossings
 
