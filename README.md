@@ -91,7 +91,7 @@ Each is a patch that signoff applies to a copy, and each is caught.
 
 ### Where the CI time goes
 
-The clean-clone `.ci/run` of these sources, with an empty HOME, took 25.9 minutes on 8 cores and 169 processor-minutes. The sub-channel's benches took 21.5 minutes of it and its three planted faults 3.6; the OTA's and the core's runs, the layout, the Icarus test and pytest took under two minutes together. The table gives each bench's cost in that run, as the time each of its runs held one core (the flow holds two), with eight runs side by side. Runs alone go faster: the proof at tt took 611 s alone against 848 s here.
+The clean-clone `.ci/run` of these sources, with an empty HOME, took 25.9 minutes on 8 cores and 169 processor-minutes. The sub-channel's benches took 21.5 minutes of it and its three planted faults 3.6; the OTA's and the core's runs, the layout, the Icarus test and pytest took under two minutes together. The table gives each bench's cost in that run, as the time each of its runs held one core (the flow holds two), with eight runs side by side. Runs alone go faster: the proof deck at tt, run alone with Verilator in place of Icarus behind d_cosim (which costs the same), took 611 s against 848 s here.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Core-seconds |
 |---|---|---|---|---|---|
