@@ -35,23 +35,9 @@ Bdrive drive 0 V = V(full_pulse) * ({peak0} * arrival(time, 93n) + {peak1} * arr
 + + {peak4} * arrival(time, 253n) + {peak5} * arrival(time, 293n) + {peak6} * arrival(time, 333n) + {peak7} * arrival(time, 373n)
 + + {peak8} * arrival(time, 1133n) + {peak9} * arrival(time, 1173n) + {peak10} * arrival(time, 1213n) + {peak11} * arrival(time, 1253n)
 + + {peak12} * arrival(time, 1293n) + {peak13} * arrival(time, 1333n) + {peak14} * arrival(time, 1373n) + {peak15} * arrival(time, 1413n))
-Bpmt pmt_source 0 V = 0.55 - V(drive)
-Vpmt pmt_source pmt 0
-Rpmt pmt in 50
-Cpad in 0 0.5p
 
-* STATIC PINS
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 {vdd}
-
-* DUT
-Xdut vdd 0 in vcm vdump vsh sel dump_a dump_b smp0 smp1 smp2 smp3 smp4 smp5 smp6 smp7 rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rdrst trim0 trim1 trim2 trim3 trim4 out subchannel
-
-* DIGITIZER
-Cdigitizer out 0 2p
+* SUB-CHANNEL
+.include $ROOT/benches/sourced_subchannel.sp
 
 * ANALYSIS
 .save v(clk) v(sel) v(valid) v(out) v(pmt) v(in) v(xdut.xs.make_a) v(xdut.xs.make_b) v(vcm) v(xdut.sum_a) v(xdut.sum_b)
