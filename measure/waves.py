@@ -34,8 +34,14 @@ def read_rows(path, scale):
         raise MeasureError(f"{path} has rows of another width than its header")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds a value that is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0) or (scale != "time" and np.any(steps == 0)):
         raise MeasureError(f"{path} has {scale} that does not rise")
+
+    # An XSPICE event at an analog time point solves that point again, and
+    # wrdata writes both solutions. The later one stands.
+    if scale == "time":
+        data = data[np.append(steps > 0, True)]
     return names, data
 
 
