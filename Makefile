@@ -48,7 +48,13 @@ build/mag/%.mag build/gds/%.gds: layout/%.tcl
 	test -s build/mag/$*.mag
 	test -s build/gds/$*.gds
 
-layout: $(foreach cell,$(LAYOUT_CELLS),build/mag/$(cell).mag)
+layout: $(foreach cell,$(LAYOUT_CELLS),build/mag/$(cell).mag) build/extracted/ota_merged.spice
+
+# The sub-channel's benches simulate the OTA from its extraction with the
+# fingers of each device merged, which signoff/subchannel.toml names.
+build/extracted/ota_merged.spice: build/mag/ota.mag layout/merge_fingers.py $(PYTHON)
+	$(SIGNOFF) extract signoff/ota.toml ota
+	$(PYTHON) -m layout.merge_fingers build/extracted/ota.spice $@
 
 # TESTS
 test: rtl-test $(PYTHON)
