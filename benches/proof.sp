@@ -34,10 +34,10 @@ Vtrigger trigger_source 0 pwl(0 0 500n 0 500.3n {vdd} 502n {vdd} 502.3n 0 1820n 
 .meas tran calibration_share param='level'
 
 .control
-* Any XSPICE instance makes ngspice cut trtol from 7 to 1, which doubles
-* the time points. The sequencer's bridges are digital, so the analog
-* truncation error gets back its default.
-set xtrtol=7
+* Any XSPICE instance makes ngspice cut trtol from 7 to 1, which doubled
+* this deck's time points. At 3 the sum error stays within 0.03 % of a rerun
+* at reltol 1e-5 at every corner, where 7 moved it by up to 0.05 %.
+set xtrtol=3
 run
 set wr_singlescale
 set wr_vecnames
