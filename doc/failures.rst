@@ -224,7 +224,20 @@ Benches
   bridges and output cells took the handover bench from 214 to 478 s, with
   Icarus or with Verilator behind d_cosim alike. The handover and INL
   benches run the sequencer's pattern from sources now; the proof keeps the
-  sequencer.
+  sequencer. The cause is in ngspice, which cuts trtol from 7 to 1 whenever
+  a deck holds an XSPICE instance (variable xtrtol overrides it). The proof
+  deck sets xtrtol to 3. At 7 its sum error at reltol 1e-4 lay 0.033, 0.025
+  and 0.047 % from reruns at reltol 1e-5 (tt, ss_cold, ff_hot), against
+  0.008, 0.000 and 0.024 % at 3. At tt trtol 3 took 442 s against 405 s at
+  7, and wrote 28065 time points against 40217 at trtol 1.
+- Magic's extraction of the OTA gives each finger a device of its own, 206
+  in each OTA against 13 in its schematic. They took half of the INL deck's
+  device load time (272 against 141 s at tt, the INL figure 0.038 against
+  0.039 % FS). The sub-channel's configuration now names an extraction of
+  the OTA with the fingers of each device merged into one device of nf
+  fingers, written by layout/merge_fingers.py from signoff's own extraction,
+  with every extracted capacitance kept. The OTA's own configuration still
+  signs off Magic's netlist finger by finger.
 - The handover bench's figure at 10 % of full scale is the difference of two
   charges of 2.4 pC, and it moved between -0.09 and +0.05 % with only the
   control sources changed (the sequencer, or the same pattern from sources).

@@ -50,7 +50,8 @@ def merge(text):
     Fingers are parallel when they share model, length, gate, body and the
     pair of drain and source nets in either order. Widths, junction areas and
     perimeters add up, so the merged device is the schematic's nf device with
-    the extracted junctions. Every other line stays as it is.
+    the extracted junctions. Every other line, shorted dummies included,
+    stays as it is.
     """
     lines = statements(text)
     groups = {}
@@ -65,6 +66,12 @@ def merge(text):
             order.append(line)
             continue
         name, (drain, gate, source, body), model, sizes = found
+
+        # Shorted dummies stay finger by finger. Merged, they left the trim
+        # deck's operating point unsolved in 12 of its 20 mismatch samples.
+        if drain == source:
+            order.append(line)
+            continue
         key = (subcircuit, model, sizes["l"], gate, body, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "fingers": []}

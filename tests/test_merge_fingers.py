@@ -11,6 +11,8 @@ X3 y a vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.25 ps=2 w=1 l=0.5
 X4 y a vdd vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
 X5 vdd a y vdd sky130_fd_pr__pfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=3 l=0.15
 X6 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+X7 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15
+X8 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15
 C0 y vss 1.5e-15
 .ends
 """
@@ -22,7 +24,7 @@ def devices(text):
 
 def test_parallel_fingers_become_one_device():
     merged = devices(merge(NETLIST))
-    assert sorted(merged) == ["X0", "X2", "X3", "X4", "X6"]
+    assert sorted(merged) == ["X0", "X2", "X3", "X4", "X6", "X7", "X8"]
 
     # X1 is drawn the other way round, so its drain areas land on X0's source side
     assert merged["X0"].split()[:6] == "X0 y a vss vss sky130_fd_pr__nfet_01v8".split()
@@ -36,6 +38,12 @@ def test_other_gate_length_or_line_stays_apart():
     assert "w=1 l=0.5 nf=1" in devices(merged)["X3"]
     assert "X6 y vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2" in merged
     assert "C0 y vss 1.5e-15" in merged
+
+
+def test_shorted_dummies_stay_finger_by_finger():
+    merged = devices(merge(NETLIST))
+    assert merged["X7"] == "X7 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=3 as=0.5 ps=3 w=2 l=0.15"
+    assert merged["X8"] == merged["X7"].replace("X7", "X8")
 
 
 def test_continuation_lines_are_joined():
