@@ -14,7 +14,10 @@
 .include $ROOT/benches/acquisition_controls.sp
 
 * OPTIONS
-.options klu
+* The figure is the difference of two charges of about 2 pC. At the
+* sign-off's reltol of 1e-4 it read -0.385 % at ff_hot, against +0.075 % at
+* 3e-5 and +0.066 % at 1e-5.
+.options klu reltol=3e-5
 
 * PARAMETERS
 * Zero, 10 % and 100 % of full scale, each held for thirteen periods. At any
