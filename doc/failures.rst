@@ -237,7 +237,14 @@ Benches
   the OTA with the fingers of each device merged into one device of nf
   fingers, written by layout/merge_fingers.py from signoff's own extraction,
   with every extracted capacitance kept. The OTA's own configuration still
-  signs off Magic's netlist finger by finger.
+  signs off Magic's netlist finger by finger. The first merge also joined the
+  shorted dummies, and the trim deck's operating point then failed gmin and
+  source stepping in 12 of its 20 mismatch samples; with the dummies left
+  finger by finger all 20 solve in dynamic gmin stepping.
+- With the merged OTA the handover figure at ff_hot read -0.385 % at the
+  sign-off's reltol of 1e-4 (it had read -0.268 % before). The same deck gave
+  +0.075 % at 3e-5 and +0.066 % at 1e-5, so the figure at 1e-4 was the
+  solver's, not the circuit's. The handover deck runs at reltol 3e-5.
 - The handover bench's figure at 10 % of full scale is the difference of two
   charges of 2.4 pC, and it moved between -0.09 and +0.05 % with only the
   control sources changed (the sequencer, or the same pattern from sources).
