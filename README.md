@@ -150,7 +150,7 @@ The core is drawn for common centroids. Each input resistor is two 7.56 um strip
 | 8-, 4- and 2-unit bits | the trim array's centre | 0 |
 | 1-unit bit | the trim array's centre | 22.6 um (22.5 left, 2.0 below) |
 
-Each cell has its own configuration, `signoff/ota.toml` and `signoff/integrator_core.toml`, which run DRC in KLayout and Magic, LVS and a capacitance-only extraction, and hold one row on the block alone at the three corners (dc_gain and core_mismatch in the table above). The core's run also reports A/B at codes 15 and 17 and each trim bit's extracted step against the kit's own units. In `signoff/subchannel.toml` both cells carry their layout, so every whole-circuit bench, the loop and the trim search simulate them extracted. A planted fault in the core's layout script, two trim bits swapped on their bus, fails its LVS.
+Each cell has its own configuration, `signoff/ota.toml` and `signoff/integrator_core.toml`, which run DRC in KLayout and Magic, LVS and a capacitance-only extraction, and hold one row on the block alone at the three corners (dc_gain and core_mismatch in the table above). The core's run also reports A/B at codes 15 and 17 and each trim bit's extracted step against the kit's own units. In `signoff/subchannel.toml` both cells carry their layout, so every whole-circuit bench, the loop and the trim search simulate them extracted. Magic's extraction gives each of the OTA's fingers a device of its own (206 in each OTA, against 13 in its schematic), which took half of every whole-circuit deck's run time. The sub-channel's configuration therefore names `build/extracted/ota_merged.spice`, which make writes with `layout/merge_fingers.py` from signoff's extraction of the OTA: the fingers of each device become one device of nf fingers with their widths, junction areas and perimeters added, the shorted dummies stay finger by finger, and every extracted capacitance is kept. The OTA's own configuration signs off Magic's netlist finger by finger. A planted fault in the core's layout script, two trim bits swapped on their bus, fails its LVS.
 
 ![OTA layout](doc/ota_layout.png)
 
