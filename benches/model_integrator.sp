@@ -30,11 +30,16 @@ Vtrim4 trim4 0 {vdd}
 * The level that follows is constant over B4, A5 and B5, whose shortfall
 * against the middle levels is the charge lost at the handovers. The last
 * level straddles the edge from A7 to B7 and places the steering instant.
+* The levels come from a PWL source, so that each corner is a breakpoint and
+* the charge measures integrate the same current as the circuit. Corners
+* inside time steps biased the measured charge by 0.02 % against the held
+* levels.
 .param level_middle=1.5 level_constant=0.7 level_edge=1.0
-.func ramp(t, t0) {min(max((t - t0) * 1e9 + 0.5, 0), 1)}
-.func box(t, t0, t1) {ramp(t, t0) - ramp(t, t1)}
-Bpmt pmt 0 V = 0.55 - V(full_constant) * ({level_middle} * (box(time, 180n, 200n) + box(time, 220n, 240n))
-+ + {level_constant} * box(time, 345n, 505n) + {level_edge} * box(time, 600n, 620n))
+Vlevel level 0 pwl(0 0 179.5n 0 180.5n {level_middle} 199.5n {level_middle} 200.5n 0
++ 219.5n 0 220.5n {level_middle} 239.5n {level_middle} 240.5n 0
++ 344.5n 0 345.5n {level_constant} 504.5n {level_constant} 505.5n 0
++ 599.5n 0 600.5n {level_edge} 619.5n {level_edge} 620.5n 0)
+Bpmt pmt 0 V = 0.55 - V(full_constant) * V(level)
 Vsense pmt sense 0
 Rpmt sense in 50
 Cpad in 0 0.5p
@@ -51,27 +56,66 @@ Vopened opened_rest 0 {vdd}
 Xbuffer rbus idle out ibias_buffer vdd 0 buffer
 Cdigitizer out 0 2p
 
+* SIMULATION
+* The windows that are read run at trtol 1, from their first edge to their
+* last held value, and the rest at the default 7. At 7 throughout, a held
+* level moved by up to 0.1 mV between reltol 1e-4 and 1e-5, and the agreement
+* at ff_hot by 0.05 % FS. The truncation error sets the step, up to 10 ns.
+* The first pause prints "Too many iterations without convergence", which is
+* left over from the operating point's gmin stepping.
+.save v(out_a) v(out_b) i(Vsense) v(full_constant)
+.tran 0.1n 675n 0 10n
+.control
+stop when time > 169n
+run
+delete all
+
+* middle levels and late pedestals
+option trtol=1
+stop when time > 350n
+resume
+delete all
+option trtol=7
+stop when time > 409n
+resume
+delete all
+
+* constant level
+option trtol=1
+stop when time > 510n
+resume
+delete all
+option trtol=7
+stop when time > 569n
+resume
+delete all
+
+* straddling level
+option trtol=1
+resume
+
 * MEASURE
 * Each output is read 19 ns into its hold, where a cell opens. Charges count
 * from the quiescent source current of the two empty windows.
-.tran 0.1n 675n
-.meas tran quiescent_a integ i(Vsense) from=90n to=130n
-.meas tran quiescent_b integ i(Vsense) from=130n to=170n
-.meas tran pedestal_a find v(out_a) at=149n
-.meas tran pedestal_b find v(out_b) at=189n
-.meas tran pedestal_a_late find v(out_a) at=309n
-.meas tran pedestal_b_late find v(out_b) at=349n
-.meas tran charge_middle_a integ i(Vsense) from=172n to=208n
-.meas tran charge_middle_b integ i(Vsense) from=212n to=248n
-.meas tran held_middle_a find v(out_a) at=229n
-.meas tran held_middle_b find v(out_b) at=269n
-.meas tran ramp_base_a find v(out_a) at=178n
-.meas tran ramp_early_a find v(out_a) at=186n
-.meas tran ramp_late_a find v(out_a) at=194n
-.meas tran current_constant avg i(Vsense) from=380n to=480n
-.meas tran held_constant_a find v(out_a) at=469n
-.meas tran held_constant_b find v(out_b) at=509n
-.meas tran charge_edge integ i(Vsense) from=592n to=628n
-.meas tran held_edge_a find v(out_a) at=629n
-.meas tran held_edge_b find v(out_b) at=669n
-.meas tran drive_level find v(full_constant) at=100n
+meas tran quiescent_a integ i(Vsense) from=90n to=130n
+meas tran quiescent_b integ i(Vsense) from=130n to=170n
+meas tran pedestal_a find v(out_a) at=149n
+meas tran pedestal_b find v(out_b) at=189n
+meas tran pedestal_a_late find v(out_a) at=309n
+meas tran pedestal_b_late find v(out_b) at=349n
+meas tran charge_middle_a integ i(Vsense) from=172n to=208n
+meas tran charge_middle_b integ i(Vsense) from=212n to=248n
+meas tran held_middle_a find v(out_a) at=229n
+meas tran held_middle_b find v(out_b) at=269n
+meas tran ramp_base_a find v(out_a) at=178n
+meas tran ramp_early_a find v(out_a) at=186n
+meas tran ramp_late_a find v(out_a) at=194n
+meas tran current_constant avg i(Vsense) from=380n to=480n
+meas tran held_constant_a find v(out_a) at=469n
+meas tran held_constant_b find v(out_b) at=509n
+meas tran charge_edge integ i(Vsense) from=592n to=628n
+meas tran held_edge_a find v(out_a) at=629n
+meas tran held_edge_b find v(out_b) at=669n
+meas tran drive_level find v(full_constant) at=100n
+quit
+.endc

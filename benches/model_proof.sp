@@ -51,4 +51,6 @@ Xbuffer rbus rdrst out ibias_buffer vdd 0 buffer
 Cdigitizer out 0 2p
 
 * MEASURE
-.meas tran drive_peak find v(full_pulse) at=5n
+* The bench appends the run, with the drive's peak and the reads, in a
+* control block.
+.save v(out) v(full_pulse)

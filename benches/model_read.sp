@@ -1,5 +1,10 @@
 * held cells through the read multiplexer and the follower, read transfer and droop for the model
 
+* OPTIONS
+* trtol 3 in place of the default 7: at 7 a read moved by up to 0.09 mV
+* between reltol 1e-4 and 1e-5, at 3 by 0.04 mV.
+.options klu trtol=3
+
 * PARAMETERS
 * Cell 0 tracks six levels of the integrator output, one every 200 ns, and
 * each is read as the sequencer reads it. The output steps back to its
@@ -76,7 +81,7 @@ XOB vcm vcm out_b ibias_b vdd vss ota
 
 * SIMULATION
 .save v(out) v(top0) v(top1)
-.tran 0.1n 1212n 0 0.5n
+.tran 0.1n 1212n 0 10n
 
 * MEASURE
 * The digitizer takes out 39 ns after each rd source edge.

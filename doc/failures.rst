@@ -194,11 +194,36 @@ Benches
 - The droop deck first capped its time step at 50 ps for 10 us and ran for
   over 18 minutes. Its maximum step is 5 ns now.
 - A 0.5 ns step in the model's integrator and reduced proof decks moved the
-  agreement at ff_hot from 0.17 to 0.34 % FS and saved little time, so both
-  keep their 0.1 ns step. Running the model bench's four decks side by side
-  slowed the whole run, because signoff counts each bench as one job. The
-  discrimination bench's two decks side by side took twice the processor
-  time each (226 against 118 s at tt), so they too run one at a time now.
+  agreement at ff_hot from 0.17 to 0.34 % FS and saved little time. The cause
+  was the proof pulse's 1 ns rise: on steps of up to 0.5 ns the circuit took
+  the first window's charge 0.6 % high. Only that window runs at a 0.1 ns
+  maximum step now, and elsewhere the truncation error sets the step, which
+  cut the proof deck's transient iterations by 43 % at ff_hot.
+- The 0.1 ns step had not made the model converged either: at ff_hot the
+  agreement moved by 0.030 % FS between reltol 1e-4 and 1e-5. At the default
+  trtol of 7 a held level of the integrator deck moved by up to 0.1 mV
+  between the two at ff_hot, at trtol 1 by 0.02 mV, so the windows that the
+  deck reads run at trtol 1. The read deck runs at trtol 3 (a read moved by
+  0.09 mV at 7, 0.04 mV at 3). The proof deck stays at 7, and its later
+  windows, the small ones, move by up to 0.02 % FS between the two reltols.
+  Over the three corners the agreement now moves by at most 0.009 % FS and
+  the discrimination bias by at most 0.037 % of the separation. Run side by
+  side with the old decks, the model bench took 37 % and the discrimination
+  bench 23 % less processor time.
+- The integrator deck's levels were functions of time, whose corners fell
+  inside time steps and biased the measured charge by 0.02 % against the held
+  levels. They come from a PWL source now, whose corners are breakpoints.
+- The read deck ran on Sparse 1.3 for want of ``.options klu``, 57 % longer
+  than on KLU (51 against 33 s, the two run side by side). Saving every node
+  of the integrator and proof decks also cost time; they save only what they
+  measure now.
+- The decks that switch their time step run in a control block, paused and
+  resumed. The first pause prints "Too many iterations without convergence",
+  which is left over from the operating point's gmin stepping.
+- Running the model bench's four decks side by side slowed the whole run,
+  because signoff counts each bench as one job. The discrimination bench's
+  two decks side by side took twice the processor time each (226 against
+  118 s at tt), so they too run one at a time now.
 
 - Within one trim search A's gain moved by up to 0.05 % between runs that
   changed only B's code, and by 0.089 % with the earlier drawing of the

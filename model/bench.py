@@ -46,7 +46,8 @@ def setting(name):
 
 
 def measure_names(body):
-    return re.findall(r"^\.meas\s+tran\s+(\w+)", body, re.MULTILINE | re.IGNORECASE)
+    """Names of a deck's transient measures, as cards or as commands of its control block."""
+    return re.findall(r"^\.?meas[ \t]+tran[ \t]+(\w+)", body, re.MULTILINE | re.IGNORECASE)
 
 
 def parameters_of(integrators, read_path, waits):

@@ -3,10 +3,10 @@ import pytest
 
 from model import ModelError
 from model import blocks
-from model.bench import parameters_of, proof_prediction
+from model.bench import BENCHES, measure_names, parameters_of, proof_prediction
 from model.errors import readings
 from model.ngspice import measures_from
-from model.schedule import DIGITIZER_LEAD, PERIOD, proof_schedule
+from model.schedule import DIGITIZER_LEAD, PERIOD, control_lines, proof_schedule
 from model.signal import REFERENCE
 
 GAIN_A, GAIN_B = 1.07e11, 1.09e11       # V per C of source charge
@@ -124,6 +124,56 @@ def test_measures_printed_once():
 def test_bad_ngspice_output_fails(lines):
     with pytest.raises(ModelError):
         measures_from(lines, ["read0"])
+
+
+def test_measure_names_from_cards_and_control_commands():
+    body = ".meas tran read0 find v(out) at=1n\nmeas tran drive_peak find v(x) at=5n\n* meas tran gone find v(x) at=1n"
+    assert measure_names(body) == ["read0", "drive_peak"]
+
+
+def test_measure_names_of_garbled_lines_are_none():
+    assert measure_names("meas\nmeas tran\nmeastran read0 find v(out) at=1n") == []
+
+
+# STEP CONTROL
+def stretches(lines, fine, coarse):
+    """(start, end) in ns of each stretch of a control block between the command fine and the command coarse."""
+    found, start, stop = [], None, 0.0
+    for line in lines:
+        if line.startswith("stop when time >"):
+            stop = float(line.split(">")[1].strip().rstrip("n"))
+        elif line == fine:
+            start = stop
+        elif line == coarse and start is not None:
+            found.append((start, stop))
+            start = None
+    return found + ([(start, float("inf"))] if start is not None else [])
+
+
+def test_proof_run_takes_the_first_window_at_the_fine_step():
+    lines = control_lines(proof_schedule())
+    assert lines[-1] == ".endc" and lines[-2] == "quit"
+    assert stretches(lines, "unset nostepsizelimit", "set nostepsizelimit") == [(85.0, 135.0)]
+    assert sum(line.startswith("meas tran read") for line in lines) == 8
+    assert "meas tran drive_peak find v(full_pulse) at=5n" in lines
+
+
+def test_integrator_deck_reads_its_held_levels_at_trtol_1():
+    lines = [line.strip() for line in (BENCHES / "model_integrator.sp").read_text().splitlines()]
+    fine = stretches(lines, "option trtol=1", "option trtol=7")
+    assert fine == [(169.0, 350.0), (409.0, 510.0), (569.0, float("inf"))]
+    used = ["pedestal_a_late", "pedestal_b_late", "held_middle_a", "held_middle_b",
+            "held_constant_a", "held_constant_b", "held_edge_a", "held_edge_b"]
+    held = {}
+    for line in lines:
+        words = line.split()
+        if line.startswith("meas tran") and words[2] in used:
+            held[words[2]] = float(words[-1].split("=")[1].rstrip("n"))
+    assert sorted(held) == sorted(used)
+
+    # a held value is read 19 ns into the hold of a 40 ns window
+    for name, at in held.items():
+        assert any(start < at - 59 and at < end for start, end in fine), name
 
 
 # SCHEDULE
