@@ -280,11 +280,17 @@ names the part of the work that will add it.
        took 31.6 minutes on 8 cores.
      - CI past its aim before four leaves are drawn
      - The handover and INL benches run the whole sub-channel on the
-       sequencer's pattern from sources, without its co-simulation, which
-       doubles the time points; the INL's acquisitions run back to back; the
-       trim simulates each code once; the model's decks run one at a time.
-       The run still costs more than 120 core-minutes.
-     - the per-bench cost table in the README, from the clean-clone run.
+       sequencer's pattern from sources; the INL's acquisitions run back to
+       back; the trim simulates each code once. The co-simulation's time
+       points doubled because ngspice cuts trtol from 7 to 1 in any deck with
+       an XSPICE instance, so the proof sets it to 3. The benches take the OTA
+       from its extraction with each device's fingers merged (29 devices in
+       place of 206), which halved the whole-circuit decks. The model's decks
+       let the truncation error set the step, with trtol 1 over the windows
+       that the integrator deck reads. The handover deck runs at reltol 3e-5.
+     - the per-bench cost table in the README, from the clean-clone run;
+       each cut rerun at a tolerance ten times tighter, in the design
+       failures.
    * - 30
      - The flow timed the sequencer at ss and ff at -40 C only, and some
        cells are slower at ss 100 C.
