@@ -117,17 +117,17 @@ vdump, since both input resistors carry their current at all times.
      - 560 Ohm
      - 438 Ohm
    * - charge from in for a full-scale window, A and B
-     - 4.59, 4.58 pC
-     - 5.22, 5.19 pC
-     - 3.95, 3.95 pC
+     - 4.59, 4.59 pC
+     - 5.21, 5.20 pC
+     - 3.96, 3.95 pC
    * - conversion gain at out, A and B
      - 95.7, 95.3 mV/pC
-     - 85.2, 84.8 mV/pC
+     - 85.2, 84.9 mV/pC
      - 107.0, 106.6 mV/pC
    * - pedestal at out with zero input, A and B
-     - 763.2, 763.3 mV
+     - 763.3, 763.3 mV
      - 856.7, 856.8 mV
-     - 675.6, 675.5 mV
+     - 675.6, 675.6 mV
 
 The input resistance comes from the core's run (each resistor 1002, 1120
 and 876 Ohm), the rest from the proof bench's calibration of the same run.
@@ -231,8 +231,8 @@ Electrical characteristics
 Every figure here comes from one clean-clone run of ``.ci/run``, whose
 ``signoff run`` of ``signoff/subchannel.toml``, ``signoff/ota.toml`` and
 ``signoff/integrator_core.toml`` simulated the OTA and the integrator core
-from the OTA and the integrator core simulated from
-their Magic layouts extracted with capacitance only and the other blocks
+from their Magic layouts extracted with capacitance only, the OTA with the
+fingers of each device merged into one device, and the other blocks
 from their schematic netlists with junction areas and estimated wire loads
 ("extracted" below, for a bench that holds a drawn block; the droop bench
 holds none). Figures from the Python model say so. Limits are the
@@ -250,27 +250,27 @@ specification's, except the rows marked as the project's own.
      - From
    * - held samples of the proof pulse, summed, against the source charge
      - at most 0.5 % at tt, 1 % at every corner
-     - 0.025 %
-     - 0.220 %
-     - 0.396 %
+     - 0.035 %
+     - 0.227 %
+     - 0.348 %
      - extracted
    * - worst single window of the proof pulse (reported)
      -
      - 0.018 % FS
-     - 0.096 % FS
-     - 0.061 % FS
+     - 0.108 % FS
+     - 0.055 % FS
      - extracted
    * - held-sample integral nonlinearity, 2 to 100 % FS
      - at most 0.5 % FS
-     - 0.038 % FS
-     - 0.097 % FS
-     - 0.086 % FS
+     - 0.039 % FS
+     - 0.099 % FS
+     - 0.091 % FS
      - extracted
    * - charge diverted at a handover, constant input
      - at most 0.5 %
-     - 0.123 %
-     - 0.021 %
-     - 0.268 %
+     - 0.037 %
+     - 0.013 %
+     - 0.055 %
      - extracted
    * - held-sample droop over 10 us
      - at most 1 mV at ff_hot
@@ -281,32 +281,32 @@ specification's, except the rows marked as the project's own.
    * - A/B gain error after trim, 20 mismatch samples at ss_cold
      - within 0.2 % for 19 of 20
      -
-     - -0.099 to 0.079 %, 20 of 20
+     - -0.104 to 0.089 %, 20 of 20
      -
      - extracted
    * - A/B gain error at code 16, untrimmed (reported)
      -
      -
-     - -1.53 to 0.85 %
+     - -1.02 to 1.51 %
      -
      - extracted
    * - A/B pedestal difference (reported)
      -
      -
-     - -20.5 to 37.6 mV
+     - -22.4 to 56.9 mV
      -
      - extracted
    * - spread of A's gain over the codes of one trim search (reported)
      -
      -
-     - 0.0028 to 0.021 %
+     - 0.0022 to 0.017 %
      -
      - extracted
    * - integrator-loop phase margin
      - at least 55 deg
-     - 74.9 deg
-     - 81.3 deg
-     - 69.1 deg
+     - 75.0 deg
+     - 81.4 deg
+     - 69.2 deg
      - extracted
    * - bias start-up after the supply ramp
      - at most 5 us
@@ -317,27 +317,27 @@ specification's, except the rows marked as the project's own.
    * - supply current, whole acquisition and read-out
      - at most 3.4 mA at tt
      - 2.72 mA
-     - 2.00 mA
-     - 3.75 mA
+     - 2.01 mA
+     - 3.74 mA
      - extracted
    * - out against its settled value at the digitizer's instant (project row)
      - at most 0.25 mV
      - 0.060 mV
-     - 0.070 mV
-     - 0.071 mV
+     - 0.069 mV
+     - 0.072 mV
      - extracted
    * - held sample after a strobe 2 ns late against the reset request (project
        row)
      - at most 0.1 % FS
-     - 0.004 % FS
-     - 0.007 % FS
-     - 0.006 % FS
+     - 0.015 % FS
+     - 0.001 % FS
+     - 0.002 % FS
      - extracted
    * - worst S&H device voltage, cells after and cells through an
        over-range window (project row)
      - at most 1.98 V
      - 1.83, 1.84 V
-     - 1.68, 1.90 V
+     - 1.67, 1.89 V
      - 2.015, 2.016 V
      - extracted, **not met** at ff_hot
    * - worst S&H junction forward bias through an over-range window (project
@@ -350,14 +350,14 @@ specification's, except the rows marked as the project's own.
    * - windows after an over-range window (project row)
      - at most 0.5 % FS
      - 0.033 % FS
-     - 0.22 % FS
-     - 0.020 % FS
+     - 0.21 % FS
+     - 0.019 % FS
      - extracted
    * - model against transistors, proof pulse, worst held sample
      - at most 0.5 % FS
-     - 0.169 % FS
+     - 0.136 % FS
      - 0.070 % FS
-     - 0.219 % FS
+     - 0.160 % FS
      - model against extracted
    * - OTA DC gain into the integrator's load, the lower of the quiescent
        output and 1.05 V (the OTA's own run)
@@ -389,7 +389,7 @@ at every tracking start, so one device sees 2.02 V, in range and over range
 alike; four attempts at it are recorded in ``doc/failures.rst`` and the row
 stays open. The figure counts the cell's own transistors, not those inside
 its logic gates. The samples that follow an over-range window stay within
-0.22 % FS of steady ones.
+0.21 % FS of steady ones.
 
 An earlier run showed every window of a pulse at ff_hot about 0.05 % FS
 below the pedestal that the zero-input calibration gives; the cause was not
@@ -413,9 +413,9 @@ input, and the kT/C of the integrating and hold capacitors are added.
      - ss_cold
      - ff_hot
    * - integrator, window-weighted
-     - 494
-     - 395
-     - 519
+     - 495
+     - 397
+     - 521
    * - integrating capacitor kT/C at the reset
      - 31.6
      - 29.6
@@ -429,9 +429,9 @@ input, and the kT/C of the integrating and hold capacitors are added.
      - 295
      - 373
    * - total, root sum square (stretch aim at most 300)
-     - 599
-     - 498
-     - 644
+     - 600
+     - 499
+     - 645
 
 The estimate misses the specification's stretch aim of 300 uV at every
 corner. The OTA's broadband noise between 100 MHz and 1 GHz and the bias
@@ -460,9 +460,9 @@ simulations at the same corner.
    * - bias of D on a 500 keVee reference neutron after the user's
        calibration, of the neutron-gamma separation (project row)
      - at most 2 %
-     - 0.021 %
-     - 0.021 %
-     - 0.37 %
+     - 0.072 %
+     - 0.025 %
+     - 0.34 %
    * - figure of merit at 450 to 550 keVee, free-running clock (stretch)
      - at least 1.27
      - 0.73

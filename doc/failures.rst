@@ -254,7 +254,10 @@ Benches
   deck sets xtrtol to 3. At 7 its sum error at reltol 1e-4 lay 0.033, 0.025
   and 0.047 % from reruns at reltol 1e-5 (tt, ss_cold, ff_hot), against
   0.008, 0.000 and 0.024 % at 3. At tt trtol 3 took 442 s against 405 s at
-  7, and wrote 28065 time points against 40217 at trtol 1.
+  7, and wrote 28065 time points against 40217 at trtol 1. On the netlist
+  that the sign-off now simulates, with the OTA's shorted dummies kept, the
+  reruns at 1e-5 moved the sum error by 0.002, 0.019 and 0.042 % and the
+  worst window by at most 0.015 % FS.
 - Magic's extraction of the OTA gives each finger a device of its own, 206
   in each OTA against 13 in its schematic. They took half of the INL deck's
   device load time (272 against 141 s at tt, the INL figure 0.038 against
@@ -269,7 +272,11 @@ Benches
 - With the merged OTA the handover figure at ff_hot read -0.385 % at the
   sign-off's reltol of 1e-4 (it had read -0.268 % before). The same deck gave
   +0.075 % at 3e-5 and +0.066 % at 1e-5, so the figure at 1e-4 was the
-  solver's, not the circuit's. The handover deck runs at reltol 3e-5.
+  solver's, not the circuit's. The handover deck runs at reltol 3e-5. On the
+  netlist that the sign-off now simulates, reruns at 3e-6 moved the figure by
+  0.002 % at tt and 0.008 % at ff_hot, and its low-level part by up to
+  0.036 %. The steady currents that the measure takes still hold switching
+  edges, so that part is read to about 0.04 %.
 - The handover bench's figure at 10 % of full scale is the difference of two
   charges of 2.4 pC, and it moved between -0.09 and +0.05 % with only the
   control sources changed (the sequencer, or the same pattern from sources).

@@ -22,45 +22,45 @@ The technique that sets the design apart is virtual-ground steering with a boots
 
 ## Results
 
-Every figure below comes from one clean-clone `.ci/run` of these sources (its `signoff run signoff/subchannel.toml`, `signoff/ota.toml` and `signoff/integrator_core.toml`), and each figure names whether it comes from the model, the schematic or an extracted layout. The OTA and the integrator core were simulated from their Magic layouts, extracted with capacitance only; the bias, switches, sample and hold cells and buffer from their schematic netlists with junction areas and estimated wire loads. "Extracted" below means that mix, in a bench that holds at least one drawn block; the droop bench holds none. The OTA's and the core's runs end SIGNOFF PASS. The sub-channel's run ends SIGNOFF OPEN, because one project row, overrange_stress, is missed at ff_hot and stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures for a user of the IP.
+Every figure below comes from one clean-clone `.ci/run` of these sources (its `signoff run signoff/subchannel.toml`, `signoff/ota.toml` and `signoff/integrator_core.toml`), and each figure names whether it comes from the model, the schematic or an extracted layout. The OTA and the integrator core were simulated from their Magic layouts, extracted with capacitance only, the OTA with the fingers of each device merged (see Layout); the bias, switches, sample and hold cells and buffer from their schematic netlists with junction areas and estimated wire loads. "Extracted" below means that mix, in a bench that holds at least one drawn block; the droop bench holds none. The OTA's and the core's runs end SIGNOFF PASS. The sub-channel's run ends SIGNOFF OPEN, because one project row, overrange_stress, is missed at ff_hot and stands in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same figures for a user of the IP.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| function_tt, held samples of the proof pulse summed against the source charge | at most 0.5 % | 0.025 | | | extracted | met |
-| function_all, the same at every corner | at most 1 % | 0.025 | 0.220 | 0.396 | extracted | met |
-| worst single window of the proof, against its charge (reported) | | 0.018 | 0.096 | 0.061 % FS | extracted | reported |
+| function_tt, held samples of the proof pulse summed against the source charge | at most 0.5 % | 0.035 | | | extracted | met |
+| function_all, the same at every corner | at most 1 % | 0.035 | 0.227 | 0.348 | extracted | met |
+| worst single window of the proof, against its charge (reported) | | 0.018 | 0.108 | 0.055 % FS | extracted | reported |
 | supply_current, whole acquisition and read-out | at most 3.4 mA at tt | 2.72 | | | extracted | met |
-| inl, held-sample nonlinearity, 2 to 100 % FS, eight levels a side | at most 0.5 % FS | 0.038 | 0.097 | 0.086 | extracted | met |
-| handover, charge diverted at a handover, constant input | at most 0.5 % | 0.123 | 0.021 | 0.268 | extracted | met |
+| inl, held-sample nonlinearity, 2 to 100 % FS, eight levels a side | at most 0.5 % FS | 0.039 | 0.099 | 0.091 | extracted | met |
+| handover, charge diverted at a handover, constant input | at most 0.5 % | 0.037 | 0.013 | 0.055 | extracted | met |
 | droop, held sample over 10 us | at most 1 mV at ff_hot | | | 0.126 | schematic | met |
-| phase_margin, integrator loop | at least 55 deg | 74.9 | 81.3 | 69.1 | extracted | met |
+| phase_margin, integrator loop | at least 55 deg | 75.0 | 81.4 | 69.2 | extracted | met |
 | startup, bias settled after the supply ramp | at most 5 us | 0.0065 | 0.0099 | 0.0032 | extracted | met |
 | trim_match, 20 mismatch samples within 0.2 % after trim | at least 0.95 | | 1.00 | | extracted | met |
-| trim_error, after trim (reported) | | | -0.099 to 0.079 % | | extracted | reported |
-| untrimmed_error, at code 16 (reported) | | | -1.53 to 0.85 % | | extracted | reported |
-| pedestal_difference, A against B (reported) | | | -20.5 to 37.6 mV | | extracted | reported |
-| trim_gain_a_spread, A's gain over the codes of one search (reported) | | | 0.0028 to 0.021 % | | extracted | reported |
-| model_agreement, model against transistors, proof pulse, worst held sample | at most 0.5 % FS | 0.169 | 0.070 | 0.219 | model against extracted | met |
+| trim_error, after trim (reported) | | | -0.104 to 0.089 % | | extracted | reported |
+| untrimmed_error, at code 16 (reported) | | | -1.02 to 1.51 % | | extracted | reported |
+| pedestal_difference, A against B (reported) | | | -22.4 to 56.9 mV | | extracted | reported |
+| trim_gain_a_spread, A's gain over the codes of one search (reported) | | | 0.0022 to 0.017 % | | extracted | reported |
+| model_agreement, model against transistors, proof pulse, worst held sample | at most 0.5 % FS | 0.136 | 0.070 | 0.160 | model against extracted | met |
 | logic_bench, logic_checks, self-checking Verilator bench | 0 failures, at least 200 checks | 0 of 640012 | | | RTL | met |
 | logic_reset, unknown output bits after reset in Icarus | 0 | 0 | | | RTL | met |
 | flow_violations, routing and DRC after the stock flow | 0 | 0 | | | routed layout | met |
 | flow_setup_slack, flow_hold_slack, ss -40 C, ff -40 C and ss 100 C Liberty, 5 % derate | at least 0 ns | 0.887, 0.252 | | | routed layout | met |
-| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.0038 | 0.0068 | 0.0063 | extracted | met |
-| read_settle, out against its settled value at the digitizer's instant (project row) | at most 0.25 mV | 0.060 | 0.070 | 0.071 | extracted | met |
-| overrange_stress, worst S&H device voltage, cells after and cells through an over-range window (project row) | at most 1.98 V | 1.83, 1.84 | 1.68, 1.90 | 2.015, 2.016 | extracted | open, pending |
+| reset_after_open, a strobe 2 ns late against the reset request (project row) | at most 0.1 % FS | 0.015 | 0.0011 | 0.0021 | extracted | met |
+| read_settle, out against its settled value at the digitizer's instant (project row) | at most 0.25 mV | 0.060 | 0.069 | 0.072 | extracted | met |
+| overrange_stress, worst S&H device voltage, cells after and cells through an over-range window (project row) | at most 1.98 V | 1.83, 1.84 | 1.67, 1.89 | 2.015, 2.016 | extracted | open, pending |
 | overrange_forward, worst S&H junction forward bias (project row) | at most 0.3 V | 0.17 | 0.14 | 0.21 | extracted | met |
-| overrange_recovery, windows after an over-range window (project row) | at most 0.5 % FS | 0.033 | 0.22 | 0.020 | extracted | met |
-| discrimination_bias, bias of D on a reference neutron, of the neutron-gamma separation (project row) | at most 2 % | 0.021 | 0.021 | 0.37 | model from extracted blocks | met |
-| noise, output noise per held sample, an estimate from .noise (stretch) | at most 300 uV | 599 | 498 | 644 | extracted | missed |
+| overrange_recovery, windows after an over-range window (project row) | at most 0.5 % FS | 0.033 | 0.21 | 0.019 | extracted | met |
+| discrimination_bias, bias of D on a reference neutron, of the neutron-gamma separation (project row) | at most 2 % | 0.072 | 0.025 | 0.34 | model from extracted blocks | met |
+| noise, output noise per held sample, an estimate from .noise (stretch) | at most 300 uV | 600 | 499 | 645 | extracted | missed |
 | fom, figure of merit at 450 to 550 keVee (stretch) | at least 1.27 | 0.73 | 0.69 | 0.76 | model from extracted blocks | missed |
 | dc_gain, OTA alone into the integrator's load (block row) | at least 60 dB | 71.1 | 70.5 | 64.9 | OTA extracted | met |
 | core_mismatch, systematic A/B error of the core at code 16 (block row) | at most 0.05 % | 0.019 | 0.018 | 0.020 | core extracted | met |
 
-The proof bench also prints the supply current at the other corners, 2.00 mA at ss_cold and 3.75 mA at ff_hot; the specification bounds it at typical only. The summing node stays within 53, 73 and 43 mV of vcm while integrating the INL bench's pulses (tt, ss_cold, ff_hot). The over-range clamp holds each integrator output near 1.38 to 1.41 V.
+The proof bench also prints the supply current at the other corners, 2.01 mA at ss_cold and 3.74 mA at ff_hot; the specification bounds it at typical only. The summing node stays within 53, 73 and 43 mV of vcm while integrating the INL bench's pulses (tt, ss_cold, ff_hot). The over-range clamp holds each integrator output near 1.38 to 1.41 V.
 
 overrange_stress is the project's own row from the design review. The sample and hold's slow timing gates no longer drive its switches, so the 0.2 V overshoot above vdd at every tracking start is gone, and the row is met at tt and ss_cold. At ff_hot, where vdd is 1.978 V at the cell, kicks of up to 38 mV past a rail for under 100 ps on nodes that minimum-length gates drive leave 2.02 V, in range and over range alike; after four recorded attempts (`doc/failures.rst`, over-range stress) the row stays open with that figure. The bench's measure reads the cell's own transistors and not those inside its logic gates.
 
-Some figures moved in this revision, and the README gives each at its new value. The sample and hold's new timing gates and the reduced handover and INL benches moved the handover figure at 10 % of full scale from 0.028 / 0.014 / 0.056 to 0.123 / 0.021 / 0.268 % (tt, ss_cold, ff_hot). That figure is the difference of two charges of 2.4 pC, and it moved by up to 0.15 % with only the control sources changed, so it is read to about 0.1 % there. INL moved from 0.050 / 0.082 / 0.117 to 0.038 / 0.097 / 0.086 % FS, the function rows by at most 0.02 %, and the trim's reported figures with the redrawn core. The ff_hot offset of every window against the zero-input pedestal (about 0.05 % FS) that earlier runs showed was not looked at again.
+Some figures moved in this revision, and the README gives each at its new value. Three changes move them: the benches take the OTA with its fingers merged, the proof runs at trtol 3 where the co-simulation had set 1, and the handover deck runs at reltol 3e-5. The handover figure moved from 0.123 / 0.021 / 0.268 to 0.037 / 0.013 / 0.055 % (tt, ss_cold, ff_hot). With the merged OTA but at reltol 1e-4 it had read 0.385 % at ff_hot, so the earlier figures there were the solver's more than the circuit's (`doc/failures.rst`, benches). The function rows moved from 0.025 / 0.220 / 0.396 to 0.035 / 0.227 / 0.348 %, INL by at most 0.005 % FS, reset_after_open from 0.0038 / 0.0068 / 0.0063 to 0.015 / 0.0011 / 0.0021 % FS, and the phase margin by 0.1 degree. The model's decks now let the truncation error set their step, which moved model_agreement from 0.169 / 0.070 / 0.219 to 0.136 / 0.070 / 0.160 % FS and discrimination_bias from 0.021 / 0.021 / 0.37 to 0.072 / 0.025 / 0.34 %. The trim's samples draw other mismatch values now that the OTA holds fewer devices, so its reported ranges changed; all 20 samples still trim within 0.2 %. The ff_hot offset of every window against the zero-input pedestal (about 0.05 % FS) that earlier runs showed was not looked at again.
 
 The two stretch rows are missed. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient: the integrator's output spectrum is weighted by the 40 ns window between its reset and its sample, and the follower's spectrum, referred to its input, and the kT/C of both capacitors are added. The OTA's broadband noise and the bias block's current noise in the follower lead it (`doc/failures.rst`, model and noise). The figure of merit is the model's, with those noise terms, on synthetic pulses whose phase in the 40 ns window is free.
 
@@ -72,7 +72,7 @@ Both plots are made by `doc/plots.py` from the same run's waveforms.
 
 ### The model
 
-The model (`model/`) gives each held sample as the pedestal plus the gain times the window charge, less the charge lost at the handovers and the charge the loop has not yet let through, plus the read path's measured nonlinearity and the droop until the read. Its bench (`python3 -m model.bench`) takes those parameters at each corner from three short block runs (the integrator pair with its switches, one cell read through the follower, and the noise deck), then simulates the proof pulse on transistors in a reduced deck (the pair with its switches, two cells, the follower and the bias, four acquisitions of two windows each) and compares each held sample with the model's. The same parameters give the noise terms, the discrimination parameter D (early and late sums over the eight samples) and its figure of merit on synthetic gamma and neutron populations. A second bench, `python3 -m model.bench --discrimination`, makes the integrator and read block runs alone and prints the bias of D, so that the planted fault aimed at it replays in about two minutes a corner. The pulse constants of the synthetic populations are partly assumed values, labelled so in `model/signal.py`.
+The model (`model/`) gives each held sample as the pedestal plus the gain times the window charge, less the charge lost at the handovers and the charge the loop has not yet let through, plus the read path's measured nonlinearity and the droop until the read. Its bench (`python3 -m model.bench`) takes those parameters at each corner from three short block runs (the integrator pair with its switches, one cell read through the follower, and the noise deck), then simulates the proof pulse on transistors in a reduced deck (the pair with its switches, two cells, the follower and the bias, four acquisitions of two windows each) and compares each held sample with the model's. The same parameters give the noise terms, the discrimination parameter D (early and late sums over the eight samples) and its figure of merit on synthetic gamma and neutron populations. A second bench, `python3 -m model.bench --discrimination`, makes the integrator and read block runs alone and prints the bias of D, so that the planted fault aimed at it replays in under a minute a corner. The pulse constants of the synthetic populations are partly assumed values, labelled so in `model/signal.py`.
 
 ### The sequencer
 
@@ -91,23 +91,30 @@ Each is a patch that signoff applies to a copy, and each is caught.
 
 ### Where the CI time goes
 
-The clean-clone `.ci/run` of these sources, with an empty HOME, took 25.9 minutes on 8 cores and 169 processor-minutes. The sub-channel's benches took 21.5 minutes of it and its three planted faults 3.6; the OTA's and the core's runs, the layout, the Icarus test and pytest took under two minutes together. The table gives each bench's cost in that run, as the time each of its runs held one core (the flow holds two), with eight runs side by side. Runs alone go faster: the proof deck at tt, run alone with Verilator in place of Icarus behind d_cosim (which costs the same), took 611 s against 848 s here.
+The clean-clone `.ci/run` of these sources, with an empty HOME, took 12.6 minutes on 8 cores and 73 processor-minutes. The sub-channel's benches took 10.6 minutes of it and its three planted faults 1.3; the OTA's and the core's runs, the layout, the Icarus test and pytest took under a minute together. The table gives each bench's cost in that run, as the time each of its runs held one core, with eight runs side by side; the flow holds two cores and counts twice.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Core-seconds |
 |---|---|---|---|---|---|
-| trim | 20 samples at ss_cold | | 3334 | | 3334 |
-| proof | 3 | 848 | 938 | 735 | 2521 |
-| inl | 3 | 344 | 313 | 374 | 1030 |
-| model | 3 | 280 | 319 | 310 | 908 |
-| handover | 3 | 257 | 255 | 238 | 749 |
-| overrange | 3 | 127 | 145 | 114 | 386 |
-| discrimination | 3 | 122 | 126 | 117 | 365 |
-| flow | 1, on 2 cores | 243 | | | 243 |
-| skew, read_settle, startup, loop, droop, noise, rtl | 19 | | | | 284 |
-| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 442 |
-| total | | | | | 10262 (171 core-minutes) |
+| trim | 20 samples at ss_cold | | 1486 | | 1486 |
+| proof | 3 | 357 | 391 | 349 | 1097 |
+| handover | 3 | 265 | 253 | 235 | 753 |
+| inl | 3 | 207 | 211 | 198 | 616 |
+| model | 3 | 123 | 125 | 118 | 366 |
+| flow | 1, on 2 cores | 150 | | | 300 |
+| overrange | 3 | 76 | 68 | 74 | 218 |
+| discrimination | 3 | 45 | 39 | 36 | 120 |
+| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 171 |
+| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 159 |
+| total | | | | | 5286 (88 core-minutes) |
 
-The sign-off therefore still costs more than its budget of 120 core-minutes, and `.ci/run` more than 20 minutes on 8 cores; on 2 cores it would take about 90 minutes. Against the 205 core-minutes and 31.6 minutes before this revision, the handover and INL benches run the sequencer's pattern from sources and skip its co-simulation, which doubled their time points (handover 351 against 214 s and INL 676 against 287 s at tt, the old and new decks run side by side); the INL's two acquisitions run back to back (2135 in place of 2800 ns); the trim simulates each code once (five or six runs a sample, in place of six); and the model's decks run one at a time. The trim deck runs at reltol 3e-5, which costs a third more than before but holds A's gain within 0.021 % across a search. signoff schedules its runs in the order of the rows, so the twenty trim samples start before the handover and model benches.
+The sign-off therefore costs 88 of its 120 core-minutes, and `.ci/run` 12.6 of its 20 minutes on 8 cores; on 2 cores the same runs come to about 45 minutes. Against 171 core-minutes and 25.9 minutes before this revision, four changes made the cut, each with a rerun at a tolerance ten times tighter (`doc/failures.rst`, benches).
+
+- The OTA's extraction gave each finger a device of its own, 206 in each OTA, and those devices took half of every whole-circuit deck's run time. The benches take it with each device's fingers merged (see Layout), which halved the INL deck's run time at tt (272 against 141 s).
+- ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE instance, which had doubled the proof's time points. The proof sets it to 3, where its sum error lies within 0.002, 0.019 and 0.042 % of a rerun at reltol 1e-5 (tt, ss_cold, ff_hot) and its worst window within 0.015 % FS.
+- The model's decks let the truncation error set their step, with trtol 1 only over the windows that the integrator deck reads, and the read deck runs on KLU. At reltol 1e-5 model_agreement moved by at most 0.009 % FS and discrimination_bias by at most 0.037 % of the separation (the decks' own runs before the OTA's merge).
+- The handover deck runs at reltol 3e-5, which costs about what it cost at 1e-4 before the merge and holds its figure: reruns at 3e-6 moved it by 0.002 % at tt and 0.008 % at ff_hot, its low-level part by up to 0.036 %.
+
+signoff schedules its runs in the order of the rows, so the proof's three runs start first and the twenty trim samples before the handover and model benches.
 
 ### Crossings
 
