@@ -263,8 +263,9 @@ names the part of the work that will add it.
        reltol times the charge on the integrating capacitor.
      - the main figure known only to half its 0.2 % bar
      - The trim deck runs at reltol 3e-5, and each code is simulated once.
-       The spread is at most 0.018 %, above the 0.01 % aimed at; reltol
-       1e-5 reaches 0.003 % for half as much again of the trim's run time.
+       The spread is at most 0.017 % over the 20 samples, above the 0.01 %
+       aimed at; reltol 1e-5 reached 0.003 % on the samples tried, for half
+       as much again of the trim's run time.
      - trim_gain_a_spread, reported for each of the 20 samples.
    * - 28
      - On a clean clone make sim stopped at once (no layout), make test
