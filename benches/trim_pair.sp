@@ -7,21 +7,28 @@
 .include $ROOT/benches/pair_controls.sp
 
 * OPTIONS
-* KLU cuts the run time by a fifth on this many devices. The time step's
-* error bound scales with the charge on the integrating capacitors, so at the
-* sign-off's reltol of 1e-4 A's gain moved by up to 0.05 % between runs that
-* change only B's code. At 3e-5 it moves by up to 0.018 %, for a third more
-* run time; 1e-5 holds it within 0.003 % but costs half as much again.
-.options klu reltol=3e-5
+* KLU cuts the run time by a fifth on this many devices. trtol=1 tightens
+* the step bound seven times, which matters on the logic that times each
+* window: its charges sit below chgtol, so its bound is reltol times chgtol
+* times trtol. Against a run at reltol 1e-5 the trimmed error stayed within
+* 0.0068 % on samples 1, 3, 7 and 12; with chgtol at 2e-14 it moved by up to
+* 0.0104 %.
+.options klu reltol=1e-4 trtol=1
 
 * PARAMETERS
-* Two constant levels in parts of this corner's full scale. Windows 2 and 3
-* take the low level, windows 6 and 7 the high one; the others settle.
-.param level_low=0.2 level_high=0.8
+* levels in parts of full scale
+.param level_low=0 level_high=0.8
 .func ramp(t, t0) {min(max((t - t0) * 1e9, 0), 1)}
 
 * TEST CHARGES
-Bpmt pmt 0 V = 0.55 - V(full_constant) * ({level_low} * (1 - ramp(time, 220n)) + {level_high} * ramp(time, 220n))
+* An integrator's first window after the level rises reads 0.2 to 0.26 mV
+* low while its OTA's bias recovers from the previous reset, so A and B take
+* the low level in windows 0 and 1 and the high one in windows 4 and 5. At a
+* low level of zero A's first window after the start reads 13 uV under its
+* later ones, against 27 uV at 0.2.
+* rise after B's window 1 closes
+Bpmt pmt 0 V = 0.55 - V(full_constant) * ({level_low} * (1 - ramp(time, 93n)) + {level_high} * ramp(time, 93n))
+* source and pad
 Rpmt pmt in 50
 Cpad in 0 0.5p
 
@@ -41,9 +48,17 @@ Xbuffer rbus idle out ibias_buffer vdd 0 buffer
 Cdigitizer out 0 2p
 
 * MEASURE
-* Each integrator is read 15 ns into its hold, before its reset closes.
-.tran 1n 350n
-.meas tran held_a_low find v(out_a) at=145n
-.meas tran held_b_low find v(out_b) at=185n
-.meas tran held_a_high find v(out_a) at=305n
-.meas tran held_b_high find v(out_b) at=345n
+* The trapezoidal rule keeps the OTAs ringing through each hold at 1 ns
+* steps, by up to 0.2 mV at reltol 3e-5, so each output is read as its mean
+* over 10 to 20 ns into its hold, within 1.5 uV of its value at 15 ns. An
+* average runs on to the next time point, so each one ends on the source edge
+* that closes the reset.
+.tran 1n 270n
+
+* low level
+.meas tran held_a_low avg v(out_a) from=60n to=70n
+.meas tran held_b_low avg v(out_b) from=100n to=110n
+
+* high level
+.meas tran held_a_high avg v(out_a) from=220n to=230n
+.meas tran held_b_high avg v(out_b) from=260n to=270n
