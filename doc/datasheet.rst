@@ -211,8 +211,9 @@ Calibration a user makes
 ------------------------
 
 - **Trim.** At production test, apply two constant input levels so that each
-  integrator takes two known charges, take each gain as the slope so that
-  pedestals cancel, and search B's code from 16 in five binary steps. Then
+  integrator takes two known charges (the procedure in ``trim/`` uses zero
+  and 80 % of full scale, each read after a window that settles the OTA's
+  bias), take each gain as the slope so that pedestals cancel, and search B's code from 16 in five binary steps. Then
   try the neighbouring code across the zero crossing and keep the code with
   the smaller A/B error, because the binary search alone leaves up to one
   step. From the core's extracted capacitances at tt, B's gain against

@@ -229,11 +229,21 @@ Benches
   changed only B's code, and by 0.089 % with the earlier drawing of the
   core. The time step's error bound is reltol times the charge on the
   integrating capacitor, near 1.6 pC at full scale, so at the sign-off's
-  reltol of 1e-4 every step may leave about 0.01 % of it. The trim deck runs
-  at reltol 3e-5 now, and the spread is at most 0.018 % over the 20 samples
-  for a third more run time. reltol 1e-5 or trtol 1 hold it within 0.003 %
-  on the samples tried, but each costs half as much again, which the
-  sign-off's budget does not allow yet.
+  reltol of 1e-4 every step may leave about 0.01 % of it. The deck then ran
+  at reltol 3e-5, with a spread of up to 0.018 % over the 20 samples.
+- That deck read each output at one instant 15 ns into its hold, where the
+  trapezoidal rule keeps the OTAs ringing by up to 0.2 mV, and read A's high
+  level in A's first window after the level rose, which reads 0.2 to 0.26 mV
+  low while the OTA's bias recovers from the previous reset. On sample 1 its
+  trimmed error was 0.042 % at reltol 3e-5 against 0.014 % at 3e-6 (codes 16
+  and 24 only). The deck now reads each output as its mean over 10 to 20 ns
+  of the hold, takes zero and 80 % of full scale in windows 0 and 1 and 4
+  and 5, so each high window follows a settling one, ends at 270 ns, and runs
+  at reltol 1e-4 with trtol 1. On samples 1, 3, 7 and 12 the trimmed error
+  stayed within 0.007 % of whole searches at reltol 1e-5 and A's spread
+  within 0.006 %, for about the run time of the old deck. chgtol at 2e-14,
+  which would have saved a fifth of the iterations, moved the error by up to
+  0.010 %.
 - Device bypass (ngspice's bypass option) halved the trim deck's run time
   and cut the proof's and the INL's by a quarter, with their figures within
   0.03 % of runs without it. In the whole sign-off run it moved the skew
