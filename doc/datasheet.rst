@@ -282,25 +282,25 @@ specification's, except the rows marked as the project's own.
    * - A/B gain error after trim, 20 mismatch samples at ss_cold
      - within 0.2 % for 19 of 20
      -
-     - -0.104 to 0.089 %, 20 of 20
+     - -0.097 to 0.105 %, 20 of 20
      -
      - extracted
    * - A/B gain error at code 16, untrimmed (reported)
      -
      -
-     - -1.02 to 1.51 %
+     - -1.07 to 1.46 %
      -
      - extracted
    * - A/B pedestal difference (reported)
      -
      -
-     - -22.4 to 56.9 mV
+     - -22.4 to 57.0 mV
      -
      - extracted
    * - spread of A's gain over the codes of one trim search (reported)
      -
      -
-     - 0.0022 to 0.017 %
+     - 0.0003 to 0.0054 %
      -
      - extracted
    * - integrator-loop phase margin

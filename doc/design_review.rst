@@ -262,10 +262,12 @@ names the part of the work that will add it.
        that changed only B's code. The time step's error bound scales with
        reltol times the charge on the integrating capacitor.
      - the main figure known only to half its 0.2 % bar
-     - The trim deck runs at reltol 3e-5, and each code is simulated once.
-       The spread is at most 0.017 % over the 20 samples, above the 0.01 %
-       aimed at; reltol 1e-5 reached 0.003 % on the samples tried, for half
-       as much again of the trim's run time.
+     - Each code is simulated once. The trim deck reads each output as its
+       mean over 10 ns of the hold, where the OTAs ring under the
+       trapezoidal rule, and reads each high level after a window that
+       settles the OTA's bias, at reltol 1e-4 with trtol 1. The spread is at
+       most 0.0054 % over the 20 samples, and the trimmed error stayed within
+       0.007 % of searches at reltol 1e-5 on four samples.
      - trim_gain_a_spread, reported for each of the 20 samples.
    * - 28
      - On a clean clone make sim stopped at once (no layout), make test

@@ -36,10 +36,10 @@ Every figure below comes from one clean-clone `.ci/run` of these sources (its `s
 | phase_margin, integrator loop | at least 55 deg | 75.0 | 81.4 | 69.2 | extracted | met |
 | startup, bias settled after the supply ramp | at most 5 us | 0.0065 | 0.0099 | 0.0032 | extracted | met |
 | trim_match, 20 mismatch samples within 0.2 % after trim | at least 0.95 | | 1.00 | | extracted | met |
-| trim_error, after trim (reported) | | | -0.104 to 0.089 % | | extracted | reported |
-| untrimmed_error, at code 16 (reported) | | | -1.02 to 1.51 % | | extracted | reported |
-| pedestal_difference, A against B (reported) | | | -22.4 to 56.9 mV | | extracted | reported |
-| trim_gain_a_spread, A's gain over the codes of one search (reported) | | | 0.0022 to 0.017 % | | extracted | reported |
+| trim_error, after trim (reported) | | | -0.097 to 0.105 % | | extracted | reported |
+| untrimmed_error, at code 16 (reported) | | | -1.07 to 1.46 % | | extracted | reported |
+| pedestal_difference, A against B (reported) | | | -22.4 to 57.0 mV | | extracted | reported |
+| trim_gain_a_spread, A's gain over the codes of one search (reported) | | | 0.0003 to 0.0054 % | | extracted | reported |
 | model_agreement, model against transistors, proof pulse, worst held sample | at most 0.5 % FS | 0.136 | 0.070 | 0.160 | model against extracted | met |
 | logic_bench, logic_checks, self-checking Verilator bench | 0 failures, at least 200 checks | 0 of 640012 | | | RTL | met |
 | logic_reset, unknown output bits after reset in Icarus | 0 | 0 | | | RTL | met |
@@ -60,7 +60,7 @@ The proof bench also prints the supply current at the other corners, 2.01 mA at 
 
 overrange_stress is the project's own row from the design review. The sample and hold's slow timing gates no longer drive its switches, so the 0.2 V overshoot above vdd at every tracking start is gone, and the row is met at tt and ss_cold. At ff_hot, where vdd is 1.978 V at the cell, kicks of up to 38 mV past a rail for under 100 ps on nodes that minimum-length gates drive leave 2.02 V, in range and over range alike; after four recorded attempts (`doc/failures.rst`, over-range stress) the row stays open with that figure. The bench's measure reads the cell's own transistors and not those inside its logic gates.
 
-Some figures moved in this revision, and the README gives each at its new value. Three changes move them: the benches take the OTA with its fingers merged, the proof runs at trtol 3 where the co-simulation had set 1, and the handover deck runs at reltol 3e-5. The handover figure moved from 0.123 / 0.021 / 0.268 to 0.037 / 0.013 / 0.055 % (tt, ss_cold, ff_hot). With the merged OTA but at reltol 1e-4 it had read 0.385 % at ff_hot, so the earlier figures there were the solver's more than the circuit's (`doc/failures.rst`, benches). The function rows moved from 0.025 / 0.220 / 0.396 to 0.035 / 0.227 / 0.348 %, INL by at most 0.005 % FS, reset_after_open from 0.0038 / 0.0068 / 0.0063 to 0.015 / 0.0011 / 0.0021 % FS, and the phase margin by 0.1 degree. The model's decks now let the truncation error set their step, which moved model_agreement from 0.169 / 0.070 / 0.219 to 0.136 / 0.070 / 0.160 % FS and discrimination_bias from 0.021 / 0.021 / 0.37 to 0.072 / 0.025 / 0.34 %. The trim's samples draw other mismatch values now that the OTA holds fewer devices, so its reported ranges changed; all 20 samples still trim within 0.2 %. The ff_hot offset of every window against the zero-input pedestal (about 0.05 % FS) that earlier runs showed was not looked at again.
+Some figures moved in this revision, and the README gives each at its new value. Three changes move them: the benches take the OTA with its fingers merged, the proof runs at trtol 3 where the co-simulation had set 1, and the handover deck runs at reltol 3e-5. The handover figure moved from 0.123 / 0.021 / 0.268 to 0.037 / 0.013 / 0.055 % (tt, ss_cold, ff_hot). With the merged OTA but at reltol 1e-4 it had read 0.385 % at ff_hot, so the earlier figures there were the solver's more than the circuit's (`doc/failures.rst`, benches). The function rows moved from 0.025 / 0.220 / 0.396 to 0.035 / 0.227 / 0.348 %, INL by at most 0.005 % FS, reset_after_open from 0.0038 / 0.0068 / 0.0063 to 0.015 / 0.0011 / 0.0021 % FS, and the phase margin by 0.1 degree. The model's decks now let the truncation error set their step, which moved model_agreement from 0.169 / 0.070 / 0.219 to 0.136 / 0.070 / 0.160 % FS and discrimination_bias from 0.021 / 0.021 / 0.37 to 0.072 / 0.025 / 0.34 %. The trim deck now reads each output as its mean over 10 ns of the hold and reads each high level after a window that settles the OTA's bias, which had left sample 1's trimmed error 0.028 % off a rerun at reltol 3e-6, and brought the spread of A's gain within a search from at most 0.021 to at most 0.0054 % (`doc/failures.rst`, benches). Its samples also draw other mismatch values now that the OTA holds fewer devices, so its reported ranges changed; all 20 samples still trim within 0.2 %. The ff_hot offset of every window against the zero-input pedestal (about 0.05 % FS) that earlier runs showed was not looked at again.
 
 The two stretch rows are missed. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient: the integrator's output spectrum is weighted by the 40 ns window between its reset and its sample, and the follower's spectrum, referred to its input, and the kT/C of both capacitors are added. The OTA's broadband noise and the bias block's current noise in the follower lead it (`doc/failures.rst`, model and noise). The figure of merit is the model's, with those noise terms, on synthetic pulses whose phase in the 40 ns window is free.
 
@@ -91,28 +91,29 @@ Each is a patch that signoff applies to a copy, and each is caught.
 
 ### Where the CI time goes
 
-The clean-clone `.ci/run` of these sources, with an empty HOME, took 12.6 minutes on 8 cores and 73 processor-minutes. The sub-channel's benches took 10.6 minutes of it and its three planted faults 1.3; the OTA's and the core's runs, the layout, the Icarus test and pytest took under a minute together. The table gives each bench's cost in that run, as the time each of its runs held one core, with eight runs side by side; the flow holds two cores and counts twice.
+The clean-clone `.ci/run` of these sources, with an empty HOME, took 9.9 minutes on 8 cores and 65 processor-minutes. The sub-channel's benches took 8.0 minutes of it and its three planted faults 1.3; the OTA's and the core's runs, the layout, the Icarus test and pytest took under a minute together. The table gives each bench's cost in that run, as the time each of its runs held one core, with eight runs side by side; the flow holds two cores and counts twice.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Core-seconds |
 |---|---|---|---|---|---|
-| trim | 20 samples at ss_cold | | 1486 | | 1486 |
-| proof | 3 | 357 | 391 | 349 | 1097 |
-| handover | 3 | 265 | 253 | 235 | 753 |
-| inl | 3 | 207 | 211 | 198 | 616 |
-| model | 3 | 123 | 125 | 118 | 366 |
-| flow | 1, on 2 cores | 150 | | | 300 |
-| overrange | 3 | 76 | 68 | 74 | 218 |
-| discrimination | 3 | 45 | 39 | 36 | 120 |
-| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 171 |
-| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 159 |
-| total | | | | | 5286 (88 core-minutes) |
+| trim | 20 samples at ss_cold | | 1083 | | 1083 |
+| proof | 3 | 270 | 294 | 267 | 831 |
+| handover | 3 | 183 | 176 | 186 | 545 |
+| inl | 3 | 152 | 140 | 139 | 431 |
+| model | 3 | 84 | 82 | 78 | 244 |
+| flow | 1, on 2 cores | 104 | | | 208 |
+| overrange | 3 | 69 | 68 | 65 | 201 |
+| discrimination | 3 | 42 | 40 | 40 | 123 |
+| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 116 |
+| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 153 |
+| total | | | | | 3935 (66 core-minutes) |
 
-The sign-off therefore costs 88 of its 120 core-minutes, and `.ci/run` 12.6 of its 20 minutes on 8 cores; on 2 cores the same runs come to about 45 minutes. Against 171 core-minutes and 25.9 minutes before this revision, four changes made the cut, each with a rerun at a tolerance ten times tighter (`doc/failures.rst`, benches).
+The sign-off therefore costs 66 of its 120 core-minutes, and `.ci/run` 9.9 of its 20 minutes on 8 cores; on 2 cores the same runs come to about 35 minutes. Against 171 core-minutes and 25.9 minutes before this revision, five changes made the cut, each with a rerun at a tolerance ten times tighter (`doc/failures.rst`, benches). An earlier clean-clone run of this revision, before the trim deck's change, took 12.6 minutes and 88 core-minutes with the same figures but the trim's.
 
 - The OTA's extraction gave each finger a device of its own, 206 in each OTA, and those devices took half of every whole-circuit deck's run time. The benches take it with each device's fingers merged (see Layout), which halved the INL deck's run time at tt (272 against 141 s).
 - ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE instance, which had doubled the proof's time points. The proof sets it to 3, where its sum error lies within 0.002, 0.019 and 0.042 % of a rerun at reltol 1e-5 (tt, ss_cold, ff_hot) and its worst window within 0.015 % FS.
 - The model's decks let the truncation error set their step, with trtol 1 only over the windows that the integrator deck reads, and the read deck runs on KLU. At reltol 1e-5 model_agreement moved by at most 0.009 % FS and discrimination_bias by at most 0.037 % of the separation (the decks' own runs before the OTA's merge).
-- The handover deck runs at reltol 3e-5, which costs about what it cost at 1e-4 before the merge and holds its figure: reruns at 3e-6 moved it by 0.002 % at tt and 0.008 % at ff_hot, its low-level part by up to 0.036 %.
+- The trim deck reads each output as its mean over 10 ns of the hold and takes its levels in windows that leave the OTA's bias settled, at reltol 1e-4 with trtol 1, in 270 ns where it took 350. Its trimmed error stayed within 0.007 % of whole searches at reltol 1e-5 on samples 1, 3, 7 and 12 (runs before the OTA's merge).
+- The handover deck runs at reltol 3e-5, which costs about what it cost at 1e-4 before the merge and holds its figure: reruns at 3e-6 moved it by 0.002 % at tt and 0.008 % at ff_hot, its low-level part by up to 0.036 %; ss_cold was rerun only on the netlist of the first merge, which also joined the OTA's dummies (0.013 % at both tolerances).
 
 signoff schedules its runs in the order of the rows, so the proof's three runs start first and the twenty trim samples before the handover and model benches.
 
@@ -194,7 +195,7 @@ On a fresh machine with those tools, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the proof pulse at typical through the whole sub-channel and the sequencer, then a table of each held window against its window's charge in % of full scale, and the sum error; 11.1 minutes in a clean clone on this machine, the layout and the venv included |
+| `make sim` | the main job: the proof pulse at typical through the whole sub-channel and the sequencer, then a table of each held window against its window's charge in % of full scale, and the sum error; 4.6 minutes in a clean clone on this machine, the layout and the venv included |
 | `make check` | the test command that `.ci/run` calls: builds the sequencer and the layout, runs the Icarus tests and pytest, then `signoff run` on each configuration in `signoff/` |
 
 | Other targets | What they do |
