@@ -113,7 +113,7 @@ The sign-off therefore costs 66 of its 120 core-minutes, and `.ci/run` 9.9 of it
 - ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE instance, which had doubled the proof's time points. The proof sets it to 3, where its sum error lies within 0.002, 0.019 and 0.042 % of a rerun at reltol 1e-5 (tt, ss_cold, ff_hot) and its worst window within 0.015 % FS.
 - The model's decks let the truncation error set their step, with trtol 1 only over the windows that the integrator deck reads, and the read deck runs on KLU. At reltol 1e-5 model_agreement moved by at most 0.009 % FS and discrimination_bias by at most 0.037 % of the separation (the decks' own runs before the OTA's merge).
 - The trim deck reads each output as its mean over 10 ns of the hold and takes its levels in windows that leave the OTA's bias settled, at reltol 1e-4 with trtol 1, in 270 ns where it took 350. Its trimmed error stayed within 0.007 % of whole searches at reltol 1e-5 on samples 1, 3, 7 and 12 (runs before the OTA's merge).
-- The handover deck runs at reltol 3e-5, which costs about what it cost at 1e-4 before the merge and holds its figure: reruns at 3e-6 moved it by 0.002 % at tt and 0.008 % at ff_hot, its low-level part by up to 0.036 %; ss_cold was rerun only on the netlist of the first merge, which also joined the OTA's dummies (0.013 % at both tolerances).
+- The handover deck runs at reltol 3e-5, which costs about what it cost at 1e-4 before the merge and holds its figure: reruns at 3e-6 moved it by 0.002 % at tt and 0.008 % at ff_hot, its low-level part by up to 0.036 %; ss_cold was rerun at 3e-6 only on the netlist of the first merge, which also joined the OTA's dummies (0.013 %, against 0.0125 % here at 3e-5).
 
 signoff schedules its runs in the order of the rows, so the proof's three runs start first and the twenty trim samples before the handover and model benches.
 
