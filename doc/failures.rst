@@ -207,7 +207,9 @@ Benches
   0.09 mV at 7, 0.04 mV at 3). The proof deck stays at 7, and its later
   windows, the small ones, move by up to 0.02 % FS between the two reltols.
   Over the three corners the agreement now moves by at most 0.009 % FS and
-  the discrimination bias by at most 0.037 % of the separation. Run side by
+  the discrimination bias by at most 0.037 % of the separation, on the OTA's
+  finger-by-finger netlist, before its merge; these decks were not rerun at
+  1e-5 on the merged netlist. Run side by
   side with the old decks, the model bench took 37 % and the discrimination
   bench 23 % less processor time.
 - The integrator deck's levels were functions of time, whose corners fell
@@ -239,9 +241,13 @@ Benches
   and 24 only). The deck now reads each output as its mean over 10 to 20 ns
   of the hold, takes zero and 80 % of full scale in windows 0 and 1 and 4
   and 5, so each high window follows a settling one, ends at 270 ns, and runs
-  at reltol 1e-4 with trtol 1. On samples 1, 3, 7 and 12 the trimmed error
-  stayed within 0.007 % of whole searches at reltol 1e-5 and A's spread
-  within 0.006 %, for about the run time of the old deck. chgtol at 2e-14,
+  at reltol 1e-4 with trtol 1. On samples 1, 3, 7 and 12 of the OTA's
+  finger-by-finger netlist the trimmed error stayed within 0.007 % of whole
+  searches at reltol 1e-5 and A's spread within 0.006 %, for about the run
+  time of the old deck. On the merged netlist that the sign-off simulates,
+  whole searches of samples 1 and 7 at reltol 1e-5 kept the same codes and
+  moved the trimmed error by 0.0021 and 0.0020 % and the untrimmed error by
+  0.0018 and 0.0033 %. chgtol at 2e-14,
   which would have saved a fifth of the iterations, moved the error by up to
   0.010 %.
 - Device bypass (ngspice's bypass option) halved the trim deck's run time

@@ -84,7 +84,7 @@ def merge(text):
         group["fingers"].append(sizes)
 
     if not groups:
-        raise MergeError("the netlist holds no MOS device")
+        raise MergeError("the netlist holds no MOS device to merge")
 
     written = []
     for item in order:

@@ -93,26 +93,26 @@ Each is a patch that signoff applies to a copy, and each is caught.
 
 The clean-clone `.ci/run` of these sources, with an empty HOME, took 9.9 minutes on 8 cores and 65 processor-minutes. The sub-channel's benches took 8.0 minutes of it and its three planted faults 1.3; the OTA's and the core's runs, the layout, the Icarus test and pytest took under a minute together. The table gives each bench's cost in that run, as the time each of its runs held one core, with eight runs side by side; the flow holds two cores and counts twice.
 
-| Bench | Runs | tt | ss_cold | ff_hot | Core-seconds |
-|---|---|---|---|---|---|
-| trim | 20 samples at ss_cold | | 1083 | | 1083 |
-| proof | 3 | 270 | 294 | 267 | 831 |
-| handover | 3 | 183 | 176 | 186 | 545 |
-| inl | 3 | 152 | 140 | 139 | 431 |
-| model | 3 | 84 | 82 | 78 | 244 |
-| flow | 1, on 2 cores | 104 | | | 208 |
-| overrange | 3 | 69 | 68 | 65 | 201 |
-| discrimination | 3 | 42 | 40 | 40 | 123 |
-| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 116 |
-| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 153 |
-| total | | | | | 3935 (66 core-minutes) |
+| Bench | Runs | tt | ss_cold | ff_hot | Core-seconds | Core-minutes |
+|---|---|---|---|---|---|---|
+| trim | 20 samples at ss_cold | | 1083 | | 1083 | 18.1 |
+| proof | 3 | 270 | 294 | 267 | 831 | 13.8 |
+| handover | 3 | 183 | 176 | 186 | 545 | 9.1 |
+| inl | 3 | 152 | 140 | 139 | 431 | 7.2 |
+| model | 3 | 84 | 82 | 78 | 244 | 4.1 |
+| flow | 1, on 2 cores | 104 | | | 208 | 3.5 |
+| overrange | 3 | 69 | 68 | 65 | 201 | 3.4 |
+| discrimination | 3 | 42 | 40 | 40 | 123 | 2.0 |
+| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 116 | 1.9 |
+| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 153 | 2.5 |
+| total | | | | | 3935 | 65.6 |
 
 The sign-off therefore costs 66 of its 120 core-minutes, and `.ci/run` 9.9 of its 20 minutes on 8 cores; on 2 cores the same runs come to about 35 minutes. Against 171 core-minutes and 25.9 minutes before this revision, five changes made the cut, each with a rerun at a tolerance ten times tighter (`doc/failures.rst`, benches). An earlier clean-clone run of this revision, before the trim deck's change, took 12.6 minutes and 88 core-minutes with the same figures but the trim's.
 
 - The OTA's extraction gave each finger a device of its own, 206 in each OTA, and those devices took half of every whole-circuit deck's run time. The benches take it with each device's fingers merged (see Layout), which halved the INL deck's run time at tt (272 against 141 s).
 - ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE instance, which had doubled the proof's time points. The proof sets it to 3, where its sum error lies within 0.002, 0.019 and 0.042 % of a rerun at reltol 1e-5 (tt, ss_cold, ff_hot) and its worst window within 0.015 % FS.
 - The model's decks let the truncation error set their step, with trtol 1 only over the windows that the integrator deck reads, and the read deck runs on KLU. At reltol 1e-5 model_agreement moved by at most 0.009 % FS and discrimination_bias by at most 0.037 % of the separation (the decks' own runs before the OTA's merge).
-- The trim deck reads each output as its mean over 10 ns of the hold and takes its levels in windows that leave the OTA's bias settled, at reltol 1e-4 with trtol 1, in 270 ns where it took 350. Its trimmed error stayed within 0.007 % of whole searches at reltol 1e-5 on samples 1, 3, 7 and 12 (runs before the OTA's merge).
+- The trim deck reads each output as its mean over 10 ns of the hold and takes its levels in windows that leave the OTA's bias settled, at reltol 1e-4 with trtol 1, in 270 ns where it took 350. Its trimmed error stayed within 0.007 % of whole searches at reltol 1e-5 on samples 1, 3, 7 and 12 before the OTA's merge, and within 0.0021 % on samples 1 and 7 after it.
 - The handover deck runs at reltol 3e-5, which costs about what it cost at 1e-4 before the merge and holds its figure: reruns at 3e-6 moved it by 0.002 % at tt and 0.008 % at ff_hot, its low-level part by up to 0.036 %; ss_cold was rerun at 3e-6 only on the netlist of the first merge, which also joined the OTA's dummies (0.013 %, against 0.0125 % here at 3e-5).
 
 signoff schedules its runs in the order of the rows, so the proof's three runs start first and the twenty trim samples before the handover and model benches.
@@ -139,7 +139,7 @@ Full scale is 0.5 V of held sample on C_h at every corner. vsh sits 60 mV below 
 
 ## Layout
 
-The two matching-critical blocks are drawn as leaf cells in Magic, each by a short Tcl script from the kit's device generators (`layout/`). `make layout` writes `build/mag` and `build/gds`; no GDS is committed.
+The two matching-critical blocks are drawn as leaf cells in Magic, each by a short Tcl script from the kit's device generators (`layout/`). `make layout` writes `build/mag`, `build/gds` and the OTA's merged extraction in `build/extracted`; no GDS is committed.
 
 | Cell | Script | Size | What is matched |
 |---|---|---|---|
@@ -201,7 +201,7 @@ On a fresh machine with those tools, two commands do all the set-up:
 | Other targets | What they do |
 |---|---|
 | `make test` | the Icarus test of the sequencer and the pytest tests |
-| `make layout` | draws the OTA and the integrator core in Magic and writes their GDS |
+| `make layout` | draws the OTA and the integrator core in Magic, writes their GDS, and writes the OTA's extraction with merged fingers that the sub-channel's benches simulate |
 | `make crossings` | each block's shortest bench at six crossings of the ranges, outside CI |
 
 `.ci/run` installs what a fresh machine lacks from Debian's packages and calls `make check`.
