@@ -49,7 +49,8 @@ Results
      - ss 1.62 V -10 C, R and C low
      - ff 1.98 V 70 C, R and C high
    * - loop
-     - phase margin, worse of quiescent and peak (deg)
+     - phase margin, A integrating with a cell tracking, worse of quiescent
+       and peak (deg)
      - at least 55
      - 73.7
      - 75.2
@@ -180,9 +181,10 @@ Findings
 
 Every block works at every crossing, and every row of the specification
 that these benches measure is met. The lowest phase margin is 69.4 degrees,
-at the peak with slow transistors and fast passives, against 55. The largest
-droop is 0.11 mV, at ff and 70 C, against 1 mV. The trim brings both
-mismatch samples within 0.2 % at every crossing, with codes 14 to 21.
+at the peak with slow transistors and fast passives, against 55, in the one
+state that the loop bench measures. The largest droop is 0.11 mV, at ff and
+70 C, against 1 mV. The trim brings both mismatch samples within 0.2 % at
+every crossing, with codes 14 to 21.
 
 The project row overrange_stress fails at five of the six crossings. An
 S&H device sees up to 2.27 V at ss, 1.98 V and -10 C, against 1.98 V. Only

@@ -99,9 +99,9 @@ Full scale is 0.5 V of held sample on the 1 pF hold capacitor at every
 corner. The input charge that reaches full scale moves with the corner,
 because the input resistors and the integrating capacitors each move by
 about 12 %. The table gives the transfer as the proof bench measures it at
-out, per charge drawn from in over one 40 ns window. Half of that charge
-flows through the integrating branch and half through the branch steered to
-vdump, since both input resistors carry their current at all times.
+out, per charge drawn from in over one 40 ns window. That charge divides
+between the integrating branch and the branch steered to vdump, since both
+input resistors carry their current at all times.
 
 .. list-table::
    :header-rows: 1
@@ -111,8 +111,7 @@ vdump, since both input resistors carry their current at all times.
      - tt
      - ss_cold
      - ff_hot
-   * - input resistance at in, both resistors in parallel to the
-       virtual-ground level
+   * - input resistors R_A and R_B in parallel
      - 501 Ohm
      - 560 Ohm
      - 438 Ohm
@@ -129,10 +128,16 @@ vdump, since both input resistors carry their current at all times.
      - 856.7, 856.8 mV
      - 675.6, 675.6 mV
 
-The input resistance comes from the core's run (each resistor 1002, 1120
-and 876 Ohm), the rest from the proof bench's calibration of the same run.
-The calibration level is a constant input of 60 % of this corner's full
-scale held over four windows, after four windows at zero input.
+The input resistors come from the core's run (each resistor 1002, 1120 and
+876 Ohm), the rest from the proof bench's calibration of the same run. The
+calibration level is a constant input of 60 % of this corner's full scale
+held over four windows, after four windows at zero input.
+
+The resistance seen at in is higher while an integrator takes its current,
+because its summing node and the steering switches move with the current.
+The table's charge per window, not the resistors, is therefore the figure to
+use when splitting the source current between its termination and in, or
+when setting the charge that reaches full scale.
 
 Operating conditions
 --------------------
@@ -303,7 +308,7 @@ specification's, except the rows marked as the project's own.
      - 0.0003 to 0.0054 %
      -
      - extracted
-   * - integrator-loop phase margin
+   * - integrator-loop phase margin, A integrating with a cell tracking
      - at least 55 deg
      - 75.0 deg
      - 81.4 deg
@@ -380,6 +385,12 @@ specification's, except the rows marked as the project's own.
      - -0.184, 0.289 %
      - -0.141, 0.269 %
      - core extracted
+
+The loop bench measures the phase margin with A steered to its summing
+node, both resets open and one of A's cells tracking, at the quiescent point
+and at the full-scale peak, and the table gives the lower. With A's reset
+switch closed, or with A steered to vdump, R_A leaves the feedback network
+and the loop has a higher feedback factor; those states were not measured.
 
 The over-range rows are the project's own, from the design review of the
 first whole circuit. A pulse above full scale drives the integrator output

@@ -323,3 +323,10 @@ names the part of the work that will add it.
      - The datasheet gives each, from the clean-clone run, and names the
        ports as the netlist does.
      - the clean-clone run that the datasheet names.
+   * - 34
+     - The phase margin was given without its state, the input resistance as
+       the resistors' rather than the pin's.
+     - misleading figures
+     - Both tables name the state; the datasheet names the unmeasured states
+       and points to the charge per window.
+     - the datasheet.

@@ -33,7 +33,7 @@ Every figure below comes from one clean-clone `.ci/run` of these sources (its `s
 | inl, held-sample nonlinearity, 2 to 100 % FS, eight levels a side | at most 0.5 % FS | 0.039 | 0.099 | 0.091 | extracted | met |
 | handover, charge diverted at a handover, constant input | at most 0.5 % | 0.037 | 0.013 | 0.055 | extracted | met |
 | droop, held sample over 10 us | at most 1 mV at ff_hot | | | 0.126 | schematic | met |
-| phase_margin, integrator loop | at least 55 deg | 75.0 | 81.4 | 69.2 | extracted | met |
+| phase_margin, integrator loop, A integrating with a cell tracking | at least 55 deg | 75.0 | 81.4 | 69.2 | extracted | met |
 | startup, bias settled after the supply ramp | at most 5 us | 0.0065 | 0.0099 | 0.0032 | extracted | met |
 | trim_match, 20 mismatch samples within 0.2 % after trim | at least 0.95 | | 1.00 | | extracted | met |
 | trim_error, after trim (reported) | | | -0.097 to 0.105 % | | extracted | reported |
