@@ -327,6 +327,6 @@ names the part of the work that will add it.
      - The phase margin was given without its state, the input resistance as
        the resistors' rather than the pin's.
      - misleading figures
-     - Both tables name the state; the datasheet names the unmeasured states
+     - The tables name the state; the datasheet names the unmeasured states
        and points to the charge per window.
      - the datasheet.

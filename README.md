@@ -91,23 +91,23 @@ Each is a patch that signoff applies to a copy, and each is caught.
 
 ### Where the CI time goes
 
-The clean-clone `.ci/run` of these sources, with an empty HOME, took 9.9 minutes on 8 cores and 65 processor-minutes. The sub-channel's benches took 8.0 minutes of it and its three planted faults 1.3; the OTA's and the core's runs, the layout, the Icarus test and pytest took under a minute together. The table gives each bench's cost in that run, as the time each of its runs held one core, with eight runs side by side; the flow holds two cores and counts twice.
+The clean-clone `.ci/run` of these sources, with an empty HOME, took 10.2 minutes on 8 cores and 67 processor-minutes. The sub-channel's benches took 8.3 minutes of it and its three planted faults 1.3; the OTA's and the core's runs, the layout, the Icarus test and pytest took under a minute together. The table gives each bench's cost in that run, as the time each of its runs held one core, with eight runs side by side; the flow holds two cores and counts twice.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Core-seconds | Core-minutes |
 |---|---|---|---|---|---|---|
-| trim | 20 samples at ss_cold | | 1083 | | 1083 | 18.1 |
-| proof | 3 | 270 | 294 | 267 | 831 | 13.8 |
-| handover | 3 | 183 | 176 | 186 | 545 | 9.1 |
-| inl | 3 | 152 | 140 | 139 | 431 | 7.2 |
-| model | 3 | 84 | 82 | 78 | 244 | 4.1 |
-| flow | 1, on 2 cores | 104 | | | 208 | 3.5 |
-| overrange | 3 | 69 | 68 | 65 | 201 | 3.4 |
-| discrimination | 3 | 42 | 40 | 40 | 123 | 2.0 |
-| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 116 | 1.9 |
-| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 153 | 2.5 |
-| total | | | | | 3935 | 65.6 |
+| trim | 20 samples at ss_cold | | 1115 | | 1115 | 18.6 |
+| proof | 3 | 262 | 267 | 267 | 796 | 13.3 |
+| handover | 3 | 195 | 199 | 189 | 583 | 9.7 |
+| inl | 3 | 165 | 167 | 169 | 502 | 8.4 |
+| model | 3 | 91 | 91 | 86 | 269 | 4.5 |
+| flow | 1, on 2 cores | 114 | | | 227 | 3.8 |
+| overrange | 3 | 72 | 61 | 64 | 198 | 3.3 |
+| discrimination | 3 | 41 | 41 | 39 | 122 | 2.0 |
+| skew, read_settle, loop, droop, rtl, startup, noise | 19 | | | | 122 | 2.0 |
+| planted faults (discrimination, skew, rtl replayed) | 7 | | | | 158 | 2.6 |
+| total | | | | | 4091 | 68.2 |
 
-The sign-off therefore costs 66 of its 120 core-minutes, and `.ci/run` 9.9 of its 20 minutes on 8 cores; on 2 cores the same runs come to about 35 minutes. Against 171 core-minutes and 25.9 minutes before this revision, five changes made the cut, each with a rerun at a tolerance ten times tighter (`doc/failures.rst`, benches). An earlier clean-clone run of this revision, before the trim deck's change, took 12.6 minutes and 88 core-minutes with the same figures but the trim's.
+The sign-off therefore costs 68 of its 120 core-minutes, and `.ci/run` 10.2 of its 20 minutes on 8 cores; on 2 cores the same runs come to about 35 minutes. Against 171 core-minutes and 25.9 minutes before this revision, five changes made the cut, each with a rerun at a tolerance ten times tighter (`doc/failures.rst`, benches). An earlier clean-clone run of this revision, before the trim deck's change, took 12.6 minutes and 88 core-minutes with the same figures but the trim's.
 
 - The OTA's extraction gave each finger a device of its own, 206 in each OTA, and those devices took half of every whole-circuit deck's run time. The benches take it with each device's fingers merged (see Layout), which halved the INL deck's run time at tt (272 against 141 s).
 - ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE instance, which had doubled the proof's time points. The proof sets it to 3, where its sum error lies within 0.002, 0.019 and 0.042 % of a rerun at reltol 1e-5 (tt, ss_cold, ff_hot) and its worst window within 0.015 % FS.
